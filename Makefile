@@ -1,0 +1,43 @@
+# coswake: build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/coswake.toml
+
+.PHONY: all install tables sizing test rx rx-step-check check signoff clean
+
+all: install
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# gm/ID tables of the three device flavours, regenerated from the kit
+tables: install
+	$(PYTHON) -m coswake.gmid build
+
+sizing: install
+	$(PYTHON) -m coswake.sizing
+
+test: install
+	$(PYTHON) -m pytest -q tests
+
+# the receiver at typical from -40 dBm, printing the segment it received
+rx: install
+	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40
+	@grep -h "reads\|bit_errors\|trim_code\|gate_peak" build/signoff/coswake.sim.rx/spec/rx/*/command.log
+
+# once-off check of the rx step control against a maximum step of 1/40 carrier period
+RX_RUN := build/signoff/coswake.sim.rx/spec/rx/tt_pin_dbm_-40.0
+STEP_ENV = SIGNOFF_HEADER=$(RX_RUN)/header.spice SIGNOFF_NETLIST=$(RX_RUN)/cells.spice \
+	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.rx/spice
+rx-step-check: rx
+	mkdir -p build/step/deck build/step/fixed
+	$(STEP_ENV) SIGNOFF_DIR=build/step/deck $(PYTHON) -m coswake.bench rx --stop 9u
+	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed $(PYTHON) -m coswake.bench rx --stop 9u --max-step 57.6p
+
+signoff: install
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build coswake.egg-info

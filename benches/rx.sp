@@ -1,0 +1,27 @@
+coswake rx: first byte of the wake pattern 0xB1E4 (10110001) at 250 kb/s
+.include $ROOT/cells/coswake.sp
+.include $ROOT/benches/fixture.sp
+
+* 50 ohm port, carrier keyed by the segment with 20 ns envelope edges
+* The open-circuit amplitude is twice the matched one, 2*sqrt(2*50*P).
+.param emf = {20*pow(10, (pin_dbm - 30)/20)}
+venv envelope 0 pwl(0 0 1u 0 1.02u 1 5u 1 5.02u 0 9u 0 9.02u 1 17u 1 17.02u 0
++ 29u 0 29.02u 1 33u 1 33.02u 0 37u 0)
+brf source 0 v = {emf}*v(envelope)*sin(2*3.14159265358979*f_carrier*time)
+rport source port 50
+
+.save v(dout) v(rf_in) v(xrx.det_sig) v(xrx.det_rep)
+
+* The detector rectifies each carrier cycle, and the default reltol lets the step
+* grow to a third of a period, which read the -40 dBm step 29% low against a run
+* with a maximum step of 1/40 period. reltol=1e-4 agrees with that run within 0.2%.
+.option reltol=1e-4
+
+* Plain run at the code given above. The sign-off bench (coswake.bench rx) first
+* trims at 27 C and 1.8 V and then runs this transient at the corner.
+.control
+set num_threads=1
+tran 10n 37u
+meas tran gate_peak_v max v(rf_in)
+.endc
+.end

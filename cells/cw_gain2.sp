@@ -1,0 +1,17 @@
+* cw_gain2: second gain stage, same topology as cw_gain1
+.subckt cw_gain2 vdd vss inp inn outp outn vbn vbnc
+
+* input pair
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 20 um2, 0.25 mV offset sigma referred to the gain1 input
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 20 um2, 0.25 mV offset sigma referred to the gain1 input
+
+* loads
+XR1 vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm for a gain near 7
+XR2 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm for a gain near 7
+
+* tail
+XM3 tail vbnc sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode, 2 um per uA
+XM4 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit sink
+XM5 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit sink
+
+.ends cw_gain2

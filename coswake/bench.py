@@ -1,0 +1,226 @@
+"""Sign-off benches that decide between analyses: rx and offset.
+
+Each runs as one signoff command bench per corner and sample. The plain deck in
+benches/ is composed with the header and cells that signoff supplies, loaded once
+into ngspice, and driven from here, so the mismatch sample holds across the trim
+search, the held-code runs and the transient.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+from coswake import measure, trim
+from coswake.ngspice import NgSpice, SimulationError
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+TARGET = 2.0e-3
+MIDDLE_CODE = 32
+
+# vtest sweep, wide enough for the largest untrimmed decision point
+SWEEP_SPAN = 25e-3
+SWEEP_STEP = 50e-6
+
+SEGMENT = "10110001"
+RX_STOP = "37u"
+# carrier period over 40, for the once-off check of the step control
+FIXED_STEP = "57.6p"
+BIT_PERIOD = 4e-6
+SEGMENT_START = 1e-6
+
+# supply and temperature extremes for the held code
+HELD_CONDITIONS = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
+# conditions and carries for the trim step
+STEP_CONDITIONS = [(1.8, 27.0), (1.98, 85.0)]
+MAJOR_CARRIES = [7, 15, 23, 31, 39, 47, 55]
+
+DIFF = "v(xrx.det_sig)-v(xrx.det_rep)"
+
+
+def compose(deck, header, netlist, root, out):
+    """Write the deck with signoff's header and cells in front and without its .control block."""
+    text = pathlib.Path(deck).read_text()
+    text = re.sub(r"^\.control\b.*?^\.endc\b[^\n]*\n", "", text, flags=re.S | re.M | re.I)
+    text = text.replace("$ROOT", str(root))
+    title, _, body = text.partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}", body]
+    pathlib.Path(out).write_text("\n".join(lines))
+
+
+class Receiver:
+    """The receiver in its fixture, loaded once, at one process corner and sample."""
+
+    def __init__(self, ng, vdd, temp):
+        self.ng = ng
+        self.vdd = vdd
+        self.temp = temp
+        self.code = MIDDLE_CODE
+
+    def set(self, vdd=None, temp=None, code=None):
+        vdd = self.vdd if vdd is None else vdd
+        temp = self.temp if temp is None else temp
+        code = self.code if code is None else code
+        self.ng.command(f"alterparam vdd={vdd}")
+        self.ng.command(f"alterparam code={int(code)}")
+        self.ng.command("reset")
+        self.ng.command(f"option temp={temp}")
+        self.vdd, self.temp, self.code = vdd, temp, code
+
+    def sweep(self, start, stop, step):
+        self.ng.command(f"dc vtest {start} {stop} {step}")
+        return {
+            "vtest": self.ng.vector("v-sweep"),
+            "diff": self.ng.vector("v(xrx.det_sig)") - self.ng.vector("v(xrx.det_rep)"),
+            "dout": self.ng.vector("v(dout)"),
+        }
+
+    def decision_point(self, code):
+        """Decision point at a code, from vtest swept up and back down."""
+        self.set(code=code)
+        up = self.sweep(-SWEEP_SPAN, SWEEP_SPAN, SWEEP_STEP)
+        down = self.sweep(SWEEP_SPAN, -SWEEP_SPAN, -SWEEP_STEP)
+        found = measure.decision_point(up, down, self.vdd)
+        # A quasi-static sweep of a comparator with hysteresis must trip later going up.
+        if found.hysteresis <= 0:
+            raise SimulationError(f"code {code}: rising trip {found.rise * 1e3:.3f} mV is not above "
+                                  f"the falling trip {found.fall * 1e3:.3f} mV, so the sweep lost the "
+                                  "comparator's state")
+        return found
+
+    def idle_difference(self, code):
+        """det_sig minus det_rep with no signal at a code."""
+        self.set(code=code)
+        self.ng.command("op")
+        return float(self.ng.vector("v(xrx.det_sig)")[0] - self.ng.vector("v(xrx.det_rep)")[0])
+
+    def trim(self):
+        """Trim search at 27 C and 1.8 V; returns the search result and the record of points."""
+        self.set(vdd=TRIM_VDD, temp=TRIM_TEMP)
+        points = {}
+
+        def point(code):
+            points[code] = self.decision_point(code)
+            return points[code].point
+
+        result = trim.search(point, target=TARGET, bits=6, rising=True)
+        return result, points
+
+
+def start(log_name):
+    """ngspice loaded with the bench deck at the corner that signoff set."""
+    root = pathlib.Path.cwd()
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    log = open(workdir / log_name, "w")
+    ng = NgSpice(log=log)
+    ng.command("set num_threads=1")
+    return root, workdir, ng
+
+
+def load(ng, root, workdir, deck):
+    composed = workdir / (pathlib.Path(deck).stem + ".cir")
+    compose(root / deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, composed)
+    ng.load(composed)
+    return Receiver(ng, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_rx(stop=RX_STOP, max_step=None):
+    root, workdir, ng = start("rx.log")
+    receiver = load(ng, root, workdir, "benches/rx.sp")
+    corner_vdd, corner_temp = receiver.vdd, receiver.temp
+
+    began = time.monotonic()
+    result, points = receiver.trim()
+    figure("trim_code", result.code)
+    figure("trimmed_mv", (result.point - TARGET) * 1e3)
+    trimmed = time.monotonic()
+
+    receiver.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
+    # No maximum step in normal runs: truncation error control sets the step.
+    ng.command(f"tran 10n {stop}" + (f" 0 {max_step}" if max_step else ""))
+    t = ng.vector("time")
+    dout = ng.vector("v(dout)")
+    detector = ng.vector("v(xrx.det_sig)") - ng.vector("v(xrx.det_rep)")
+    figure("detector_swing_mv", float(np.max(detector) - detector[0]) * 1e3)
+    figure("gate_peak_v", float(np.max(ng.vector("v(rf_in)"))))
+    if stop != RX_STOP:
+        crossings = t[1:][np.diff((dout > corner_vdd / 2).astype(int)) != 0]
+        print("dout edges at " + " ".join(f"{edge * 1e6:.4f}" for edge in crossings) + " us", flush=True)
+        print(f"timing: transient {time.monotonic() - trimmed:.1f} s, {len(t)} points", flush=True)
+        return 0
+    received = measure.bit_errors(t, dout, [int(bit) for bit in SEGMENT], BIT_PERIOD,
+                                  SEGMENT_START, corner_vdd)
+    print("reads " + "".join(str(bit) for bit in received.reads)
+          + f", {received.wrong_reads} wrong, {received.extra_edges} extra edges", flush=True)
+    figure("bit_errors", received.errors)
+    done = time.monotonic()
+    print(f"timing: trim {trimmed - began:.1f} s, transient {done - trimmed:.1f} s, "
+          f"{len(t)} points", flush=True)
+    return 0
+
+
+def run_offset():
+    root, workdir, ng = start("offset.log")
+    receiver = load(ng, root, workdir, "benches/offset.sp")
+
+    result, points = receiver.trim()
+    if MIDDLE_CODE not in points:
+        points[MIDDLE_CODE] = receiver.decision_point(MIDDLE_CODE)
+    figure("trim_code", result.code)
+    figure("untrimmed_mv", (points[MIDDLE_CODE].point - TARGET) * 1e3)
+    figure("trimmed_mv", (result.point - TARGET) * 1e3)
+    if result.out_of_range:
+        print("note: the trim range does not reach the target", flush=True)
+
+    # held code over supply and temperature
+    held = []
+    for vdd, temp in HELD_CONDITIONS:
+        receiver.set(vdd=vdd, temp=temp)
+        offset = receiver.decision_point(result.code).point - TARGET
+        print(f"held at {vdd} V {temp:g} C: {offset * 1e3:.4f} mV", flush=True)
+        held.append(offset)
+    figure("held_mv", max(held, key=abs) * 1e3)
+
+    # The step is read from the idle difference at each code, because the chain
+    # after the detectors does not depend on the code.
+    steps = []
+    for vdd, temp in STEP_CONDITIONS:
+        receiver.set(vdd=vdd, temp=temp)
+        codes = sorted({0, 63} | set(MAJOR_CARRIES) | {c + 1 for c in MAJOR_CARRIES})
+        idle = {code: receiver.idle_difference(code) for code in codes}
+        carry = [abs(idle[c + 1] - idle[c]) for c in MAJOR_CARRIES]
+        mean = abs(idle[63] - idle[0]) / 63
+        print(f"steps at {vdd} V {temp:g} C: carries "
+              + " ".join(f"{c}:{s * 1e3:.4f}" for c, s in zip(MAJOR_CARRIES, carry))
+              + f" mean {mean * 1e3:.4f} mV, range {(idle[0] - idle[63]) * 1e3:.3f} mV", flush=True)
+        steps.append(max(carry + [mean]))
+    figure("lsb_mv", max(steps) * 1e3)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coswake.bench")
+    parser.add_argument("bench", choices=["rx", "offset"])
+    parser.add_argument("--stop", default=RX_STOP, help="rx: a shorter record, without bit errors")
+    parser.add_argument("--max-step", help="rx: maximum time step, for the check of the step control")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "rx":
+            return run_rx(args.stop, args.max_step)
+        return run_offset()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

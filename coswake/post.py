@@ -1,0 +1,115 @@
+"""Post scripts of the plain decks: they read what a deck wrote in $SIGNOFF_DIR and print figures."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from coswake import measure
+
+CMRR_POINTS = 5
+NOISE_BAND = (1e3, 300e3)
+
+
+def read_table(path):
+    """A wrdata file written with wr_vecnames and wr_singlescale: names on the first line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise measure.MeasurementError(f"{path.name} holds no data")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path.name}: {error}") from None
+    if data.shape[1] != len(names):
+        raise measure.MeasurementError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
+    return names, data
+
+
+def read_phasors(path):
+    """One-frequency AC result: each complex vector is written as a real and an imaginary column."""
+    names, data = read_table(path)
+    if data.shape[0] != 1:
+        raise measure.MeasurementError(f"{path.name}: expected one frequency, found {data.shape[0]}")
+    row = data[0]
+    values = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 >= len(names) or names[column + 1] != name:
+            raise measure.MeasurementError(f"{path.name}: {name} is not a complex pair")
+        values[name] = complex(row[column], row[column + 1])
+        column += 2
+    return values
+
+
+def _case(values):
+    keys = {"inp": "v(det_sig)", "inn": "v(det_rep)", "outp": "v(g1p)", "outn": "v(g1n)"}
+    missing = [node for node in keys.values() if node not in values]
+    if missing:
+        raise measure.MissingNode(missing)
+    return {key: values[node] for key, node in keys.items()}
+
+
+def cmrr(folder):
+    worst = {}
+    for index in range(CMRR_POINTS):
+        names, data = read_table(folder / f"cmrr_op_{index}.txt")
+        op = dict(zip(names, data[0]))
+        level = (op["v(det_sig)"] + op["v(det_rep)"]) / 2
+        predicted = measure.acm_dm_from_op(op)
+        line = [f"point {index}: detector level {level:.4f} V, RSS {op['rss'] / 1e6:.1f} Mohm, "
+                f"ACM-DM from the op {abs(predicted):.3e}"]
+        for band in ("dc", "1mhz"):
+            cm = _case(read_phasors(folder / f"cmrr_cm_{band}_{index}.txt"))
+            dm = _case(read_phasors(folder / f"cmrr_dm_{band}_{index}.txt"))
+            solved = measure.cmrr_two_drive(cm, dm)
+            line.append(f"{band} ADM {abs(solved.adm):.3f} ACM-DM {abs(solved.acm_dm):.3e} "
+                        f"CMRR {solved.cmrr_db:.1f} dB")
+            worst[band] = min(worst.get(band, np.inf), solved.cmrr_db)
+        print(", ".join(line))
+    print(f"cmrr_dc_db = {worst['dc']:.4g}")
+    print(f"cmrr_1mhz_db = {worst['1mhz']:.4g}")
+
+
+def noise(folder):
+    names, data = read_table(folder / "noise_out.txt")
+    if names[:2] != ["frequency", "onoise_spectrum"]:
+        raise measure.MeasurementError(f"noise_out.txt has columns {names}")
+    freq, density = data[:, 0], data[:, 1]
+    gain_names, gain = read_table(folder / "noise_gain.txt")
+    if gain_names != ["frequency", "chain", "chain", "detector", "detector"]:
+        raise measure.MeasurementError(f"noise_gain.txt has columns {gain_names}")
+    # .noise and .ac step their decades slightly differently
+    if gain[0, 0] > freq[0] * 1.001 or gain[-1, 0] < freq[-1] * 0.999:
+        raise measure.MeasurementError("the gain run does not span the noise run")
+    ratio_at_gain = np.hypot(gain[:, 1], gain[:, 2]) / np.hypot(gain[:, 3], gain[:, 4])
+    ratio = np.exp(np.interp(np.log(freq), np.log(gain[:, 0]), np.log(ratio_at_gain)))
+    rms = measure.integrated_noise(freq, density, *NOISE_BAND, gain=ratio)
+    at = int(np.argmin(abs(freq - 10e3)))
+    print(f"chain gain from the detector output {ratio[at]:.1f} at {freq[at]:.0f} Hz, "
+          f"output density {density[at] * 1e9:.1f} nV/rtHz")
+    print(f"detector_out_uv = {rms * 1e6:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coswake.post")
+    parser.add_argument("bench", choices=["cmrr", "noise"])
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        {"cmrr": cmrr, "noise": noise}[args.bench](folder)
+    except (measure.MeasurementError, KeyError, OSError) as error:
+        print(f"post {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed by reading, against the specification and its locked rows,
+before any circuit was drawn. Each finding below was shown with a concrete failing
+case. The table keeps the case, how much it matters, what the design does about it,
+and the test or run that now covers it. No requirement or limit was eased for any
+finding.
+
+Severity is *breaks a row* (a binding row would fail as planned), *blocks a
+measurement* (a figure could not be measured for some samples) or *open* (no row
+covers it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim injected at gain1 is referred through 1/gm1, which grows with absolute
+       temperature in weak inversion. A sample needing 6.5 mV of correction drifts
+       1.26 mV at 85 C, and the held offset lands near 1.9 mV against 1.5 mV.
+     - breaks a row
+     - The DAC steers its current between the two gate-bias resistors Rg in
+       cw_detpair (outa to rf_bias, outb to rep_gate), so the step is 2 Iu Rg k and
+       drifts only with the resistor and the follower slope.
+     - offset bench, ``offset_held`` over 30 samples at three corners
+   * - R2
+     - Reading det_sig minus det_rep at the trips as an absolute value trims only
+       gain1 onwards. A sample whose detectors differ by +2.5 mV with no carrier
+       holds dout high through the zeros of the segment.
+     - breaks a row
+     - The decision point is the change of det_sig minus det_rep from its no-signal
+       value at the same code (``coswake.measure.decision_point``).
+     - ``test_decision_point_removes_detector_offset`` (offsets of both signs);
+       rx bench, ``segment_mismatch``
+   * - R3
+     - An upward-only sweep finds no trip for a code whose decision point is below
+       zero, so about half of the samples could not be measured.
+     - blocks a measurement
+     - vtest, in series with the matching network's choke, sweeps from -25 mV to
+       +25 mV and back, starting outside the hysteresis band. A sweep that starts
+       inside the band is refused.
+     - ``test_decision_point_below_zero``,
+       ``test_decision_point_sweep_starting_inside_band_fails``; offset bench at
+       every sample
+   * - R4
+     - Driving both gates, the detectors' own pole mismatch turns common mode into
+       a differential input at 1 MHz (37 to 39 dB before gain1 with 1 pF filters
+       at fast_hot), which a plain output ratio would charge to gain1.
+     - breaks a row
+     - The CMRR bench solves a common-mode and a differential drive for gain1's own
+       ADM and ACM-DM from the phasors at its inputs and outputs. The filters are
+       0.5 pF and the detector sinks are long stacks of unit devices.
+     - ``test_two_drive_known_answer`` (a common-mode drive with a differential
+       part); cmrr bench, ``cmrr_1mhz``
+   * - R5
+     - In weak inversion gm/dgm follows the pair's own offset and is only 7 to 13.
+       A 0.35 Mohm tail gives 45 dB at DC and a 9 pF tail node gives 21 dB at
+       1 MHz in the worst sample at slow_cold.
+     - breaks a row
+     - gain1's tail is a cascoded NMOS sink, sized for RSS above 2 Mohm at the
+       lowest common-mode point at slow_cold with a small tail node.
+     - cmrr bench at slow_cold over 30 samples, five common-mode points
+   * - R6
+     - A small DAC unit and a temperature-dependent step put the 31 to 32 carry
+       near 0.9 mV, and the step reached 0.59 mV at 85 C before any carry error.
+     - breaks a row
+     - Temperature-flat step (R1), steps read at 27 C and 1.8 V and at 85 C and
+       1.98 V, and the unit sized from the worst case (R10).
+     - offset bench, ``trim_lsb``
+   * - R7
+     - A shunt inductor that also resonates the 0.3 pF pad gives 17.5 dB of passive
+       gain, not 20 dB, and the -40 dBm step only just clears the rising trip.
+     - breaks a row
+     - The bench's network resonates the rf_in node with a series inductor
+       (270 nH, Q of 10) and returns the gate to rf_bias through a choke, for
+       21.2 dB at 433.92 MHz (AC run of the fixture with the receiver's gate).
+     - ``segment_typical`` at -40 dBm; ``segment_minus43`` (stretch)
+   * - R8
+     - A maximum step applies to a whole ngspice run, so the rx runs alone would
+       take 19 to 30 minutes of CI on 8 cores.
+     - breaks the CI budget
+     - No maximum step in the rx transient, breakpoints at the envelope edges from
+       the PWL source, and a once-off comparison with a maximum step of 1/40 of a
+       carrier period (``make rx-step-check``).
+     - the measured time of one rx run and of the whole CI run (README)
+   * - R9
+     - At -10 dBm the gate peaks about 1 V above vdd, beyond the 1.8 V devices'
+       rating. No row covers it.
+     - open
+     - The rx bench prints ``gate_peak_v`` at every level, and the README states
+       it. An input limiter is a candidate for a later mode.
+     - rx bench at -10 dBm
+   * - R10
+     - res_high_po is 14% high at the slow corner and 3.4% higher at 85 C, so a
+       0.40 mV step becomes 0.47 mV and the 31 to 32 carry exceeds 0.6 mV in most
+       30-sample seeds.
+     - breaks a row
+     - Nominal step near 0.33 mV at tt, long units for a unit mismatch of 1.5% or
+       less, range still past +-9 mV at the fast process.
+     - offset bench, ``trim_lsb`` at slow_cold
+   * - R11
+     - Plain successive approximation ends on the code just past the target, so up
+       to a whole step remains (0.66 mV at the slow corner).
+     - breaks a row
+     - After the six decisions the search measures the chosen code and its
+       neighbour and keeps the nearer (``coswake.trim.search``).
+     - ``test_trim.py``: a synthetic DAC with a half-step carry error, target on
+       each side
+   * - R12
+     - Without TMAX, ngspice still caps the step at TSTEP, so a 0.1 ns TSTEP makes
+       an rx run 5 to 7 minutes.
+     - breaks the CI budget
+     - The rx transient is ``tran 10n 37u`` with no TMAX, accuracy from the
+       truncation error control, compared once with the fixed-step run (R8).
+     - ``make rx-step-check``; the measured time of one rx run

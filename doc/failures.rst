@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while the receiver was built, with its cause and the
+fix that stands in the design now. Figures are from the schematic.
+
+Matching network short of the planned gain
+------------------------------------------
+
+The planned shunt inductor with a series capacitor from the 50 ohm port reaches
+only 17.4 dB of passive gain with a 0.35 pF node and a Q of 10. The series
+capacitor's reflected part adds about 1 pF to the node, which lowers the inductor
+and its parallel loss resistance. We resonate the rf_in node with a series inductor
+instead (270 nH) and return the gate to rf_bias through a 680 nH choke that also
+carries vtest. An AC run of the fixture with the receiver's gate gives 21.2 dB at
+433.92 MHz.
+
+Detector step read 29% low in the rx transient
+----------------------------------------------
+
+With ``tran 10n`` and the default tolerances, the step grew to about a third of a
+carrier period and the -40 dBm detector swing read 6.85 mV. A run over the first
+9 us with a maximum step of 57.6 ps (40 points per carrier period) read 9.65 mV
+and moved the first dout edge by 0.2 us. Tightening reltol to 1e-4 in the rx deck
+gives 9.67 mV with a quarter of the points of the fixed-step run, so the deck keeps
+no maximum step and relies on the tighter tolerance (``make rx-step-check``).
+
+Detector step below the square law at the carrier
+-------------------------------------------------
+
+At 434 MHz the follower's gate-source capacitance makes the source follow about
+16% of the gate swing even with the 0.45 pF filter, so the rectified step is about
+half of k^2 A^2/(4 UT): 3.4 mV for a 30 mV gate amplitude at tt instead of 4 to
+6 mV. Among follower shapes of 60 um2, W = 60 um and L = 1 um gives the largest
+step (3.7 mV against 2.8 mV for W = 20 um and L = 3 um) and was kept. The 21 dB
+network gives the margin at -40 dBm. The carrier ripple at the detector outputs
+is about 10 mV peak to peak and is filtered by gain1's 3.9 MHz bandwidth.
+
+Cascode bias from a diode left the sinks in triode
+--------------------------------------------------
+
+A diode-connected device at 0.25 uA for vbnc left a cascoded test sink at 0.12 V
+of drain voltage and 0.89 uA. cw_bias now passes the bench current through a
+res_high_po string above the reference diode, so vbnc sits 4 x 64 kohm x 1 uA
+above vbn and the sink drains sit at 0.26 to 0.28 V, with no extra branch.
+
+No model bin for a narrow long device at ss
+-------------------------------------------
+
+nfet_01v8 at W = 0.42 um and L = 20 um fails ngspice's model check at the slow
+corner (negative Pclm), although tt runs. The DAC units use W = 1 um and two
+devices of L = 16 um in series instead.
+
+Short major carry in the trim DAC
+---------------------------------
+
+With equal minimum switches, the 31 to 32 step came out 7% short. The MSB's 32
+units share one switch, so their common node sat 0.11 V lower and the drain
+voltage effect summed over the units. Switch widths now scale with the bit weight.
+
+Comparator hysteresis from one wide load device
+-----------------------------------------------
+
+A single W = 12 um pfet_01v8_lvt against W = 3 um diodes gave only +-2.7 mV of
+hysteresis at tt and never won against its sink at fast_hot, because the lvt PMOS
+threshold shifts with width (-0.27 V at W = 12 um against -0.21 V at W = 2 um).
+Every PMOS ratio in the comparator is now built from equal W = 2 um, L = 2 um units.
+
+DC sweeps that lose the comparator's state
+------------------------------------------
+
+A plain deck under the kit's ``ngbehavior=hsa`` gave trips with negative hysteresis
+in a DC sweep, so the comparator's state was not carried from point to point. The
+trim search's sweeps run in one loaded circuit and keep the state (0.44 to 0.49 mV
+of hysteresis at the detector output at tt). The offset and rx benches refuse any
+sweep pair whose rising trip is not above its falling trip, so a lost state fails
+the run instead of giving a wrong decision point.

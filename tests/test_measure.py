@@ -1,0 +1,379 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from coswake import measure
+from coswake.measure import MeasurementError, MissingNode
+
+VDD = 1.8
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ACM-DM
+
+def test_acm_dm_two_percent_load_mismatch():
+    low_first = measure.acm_dm(gm1=1.0, rd1=5.0, gm2=1.0, rd2=5.1, denominator=2.582)
+    high_first = measure.acm_dm(gm1=1.0, rd1=5.1, gm2=1.0, rd2=5.0, denominator=2.582)
+
+    assert abs(low_first) == pytest.approx(0.0387, abs=5e-5)
+    assert low_first > 0
+    assert high_first < 0
+    assert high_first == pytest.approx(-low_first)
+
+
+def test_acm_dm_from_rss():
+    # 30 uS per side into 250 kohm, 2% high on the second load, 2 Mohm tail
+    value = measure.acm_dm(30e-6, 250e3, 30e-6, 255e3, rss=2e6)
+    assert value == pytest.approx(0.15 / 121)
+
+
+def test_acm_dm_needs_one_denominator():
+    with pytest.raises(MeasurementError):
+        measure.acm_dm(1, 5, 1, 5.1)
+    with pytest.raises(MeasurementError):
+        measure.acm_dm(1, 5, 1, 5.1, rss=1e6, denominator=2.0)
+
+
+def test_common_mode_step_converts():
+    acm = measure.acm_dm(1.0, 5.0, 1.0, 5.1, denominator=2.582)
+    assert abs(measure.cm_to_dm(acm, 50e-3)) == pytest.approx(1.94e-3, abs=5e-6)
+
+
+def test_acm_dm_from_op_reads_named_vectors():
+    values = {"@m.xg1.xm1[gm]": 1.0, "@m.xg1.xm2[gm]": 1.0, "rd_a": 5.0, "rd_b": 5.1, "den": 2.582}
+    names = {"gm1": "@m.xg1.xm1[gm]", "gm2": "@m.xg1.xm2[gm]", "rd1": "rd_a", "rd2": "rd_b", "denominator": "den"}
+    assert measure.acm_dm_from_op(values, names) == pytest.approx(0.1 / 2.582)
+
+
+def test_acm_dm_from_op_names_missing_node():
+    values = {"gm1": 1.0, "rd1": 5.0, "gm2": 1.0, "rss": 1e6}
+    with pytest.raises(MissingNode) as caught:
+        measure.acm_dm_from_op(values)
+    assert caught.value.nodes == ("rd2",)
+    assert "rd2" in str(caught.value)
+    assert isinstance(caught.value, KeyError) and isinstance(caught.value, ValueError)
+
+
+def test_acm_dm_rejects_nan():
+    with pytest.raises(MeasurementError, match="gm2"):
+        measure.acm_dm(1.0, 5.0, float("nan"), 5.1, rss=1e6)
+
+
+# decision point
+
+def sweeps(point, hysteresis, offset, gain=0.8, start=-25e-3, step=0.5e-3):
+    """Up and down sweeps whose trips lie at diff = offset + point +- hysteresis/2.
+
+    dout is a linear ramp of 1 mV (in diff) around each trip, so linear interpolation finds the trip
+    exactly.
+    """
+    vtest = np.arange(start, -start + step / 2, step)
+    diff = offset + gain * vtest
+
+    def dout(trip):
+        return np.clip(VDD / 2 + (diff - trip) / 1e-3 * VDD, 0.0, VDD)
+
+    up = {"vtest": vtest, "diff": diff, "dout": dout(offset + point + hysteresis / 2)}
+    down = {"vtest": vtest[::-1], "diff": diff[::-1], "dout": dout(offset + point - hysteresis / 2)[::-1]}
+    return up, down
+
+
+def test_decision_point_known_answer():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0)
+    result = measure.decision_point(up, down, VDD)
+
+    assert result.point == pytest.approx(1.3e-3, abs=1e-12)
+    assert result.rise == pytest.approx(1.5e-3, abs=1e-12)
+    assert result.fall == pytest.approx(1.1e-3, abs=1e-12)
+    assert result.hysteresis == pytest.approx(0.4e-3, abs=1e-12)
+    assert result.rise_vtest == pytest.approx(1.5e-3 / 0.8, abs=1e-12)
+
+
+def test_decision_point_below_zero():
+    up, down = sweeps(point=-4.0e-3, hysteresis=0.4e-3, offset=0.0)
+    result = measure.decision_point(up, down, VDD)
+
+    assert result.rise_vtest < 0 and result.fall_vtest < 0
+    assert result.point == pytest.approx(-4.0e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3])
+def test_decision_point_removes_detector_offset(offset):
+    up, down = sweeps(point=1.0e-3, hysteresis=0.4e-3, offset=offset)
+    result = measure.decision_point(up, down, VDD)
+
+    assert result.baseline == pytest.approx(offset, abs=1e-12)
+    assert result.point == pytest.approx(1.0e-3, abs=1e-12)
+    # an absolute reading of the trips would be off by the offset
+    assert abs((result.rise + result.fall) / 2 - result.point) == pytest.approx(2.5e-3, abs=1e-12)
+
+
+def test_decision_point_mean_is_halved():
+    # trips at 2.2 and 1.8 mV over a 0.5 mV baseline: the sum would give 3.5 mV, not 1.5 mV
+    up, down = sweeps(point=1.5e-3, hysteresis=0.4e-3, offset=0.5e-3)
+    result = measure.decision_point(up, down, VDD)
+    assert result.point == pytest.approx(1.5e-3, abs=1e-12)
+    assert result.rise + result.fall - result.baseline == pytest.approx(3.5e-3, abs=1e-12)
+
+
+def test_decision_point_swapped_sweeps_fail():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0)
+    with pytest.raises(MeasurementError, match="up vtest is not strictly increasing"):
+        measure.decision_point(down, up, VDD)
+
+
+def test_decision_point_no_trip_fails():
+    # point beyond the +25 mV end of the sweep
+    up, down = sweeps(point=40e-3, hysteresis=0.4e-3, offset=0.0)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.decision_point(up, down, VDD)
+
+
+def test_decision_point_sweep_starting_inside_band_fails():
+    up, down = sweeps(point=-30e-3, hysteresis=0.4e-3, offset=0.0)
+    with pytest.raises(MeasurementError, match="starts with dout high"):
+        measure.decision_point(up, down, VDD)
+
+
+def test_decision_point_must_span_zero():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0)
+    shifted_up = dict(up, vtest=up["vtest"] + 30e-3)
+    with pytest.raises(MeasurementError, match="does not span 0"):
+        measure.decision_point(shifted_up, down, VDD)
+
+
+def test_decision_point_garbled_input_fails():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0)
+    with pytest.raises(MeasurementError, match="dout"):
+        measure.decision_point({"vtest": up["vtest"], "diff": up["diff"]}, down, VDD)
+    with pytest.raises(MeasurementError, match="lengths differ"):
+        measure.decision_point(dict(up, diff=up["diff"][:-1]), down, VDD)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.decision_point(dict(up, dout=np.where(up["vtest"] > 0.01, np.nan, up["dout"])), down, VDD)
+
+
+# bit errors
+
+PERIOD = 2e-6
+START = 3e-6
+PATTERN = [1, 0, 1, 1, 0, 0, 0, 1]
+
+
+def waveform(received, latency=0.4, points_per_bit=200, edge=0.02, tail=1.5):
+    """dout for a received bit sequence, each level delayed by latency periods, with linear edges."""
+    count = len(received)
+    time = np.linspace(0.0, START + (count + tail) * PERIOD, int((START / PERIOD + count + tail) * points_per_bit) + 1)
+    corners_t, corners_v = [0.0], [0.0]
+    level = 0
+    for index, bit in enumerate(list(received) + [0]):
+        if bit != level:
+            at = START + (index + latency) * PERIOD
+            corners_t += [at, at + edge * PERIOD]
+            corners_v += [level * VDD, bit * VDD]
+            level = bit
+    corners_t.append(time[-1])
+    corners_v.append(level * VDD)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def count_errors(time, dout, **options):
+    return measure.bit_errors(time, dout, PATTERN, PERIOD, START, VDD, **options)
+
+
+def test_clean_segment_has_no_errors():
+    result = count_errors(*waveform(PATTERN))
+    assert result.errors == 0
+    assert result.reads == tuple(PATTERN)
+    assert result.edges == result.expected_edges == (0, 1, 1, 1, 0, 1, 0, 0, 1, 1)
+
+
+def test_flipped_bit_is_one_error():
+    # the second bit read as 1 merges with its neighbours and moves no edge into a quiet window
+    received = [1, 1, 1, 1, 0, 0, 0, 1]
+    result = count_errors(*waveform(received))
+    assert result.errors == 1
+    assert result.wrong_reads == 1 and result.extra_edges == 0
+
+
+def test_flipped_bit_inside_a_run_adds_its_edges():
+    received = [1, 0, 1, 1, 0, 1, 0, 1]
+    result = count_errors(*waveform(received))
+    assert (result.wrong_reads, result.extra_edges, result.errors) == (1, 2, 3)
+
+
+def test_glitch_counts_two_edges():
+    time, dout = waveform(PATTERN)
+    glitch = (time > START + 5.1 * PERIOD) & (time < START + 5.3 * PERIOD)
+    dout = np.where(glitch, VDD, dout)
+    result = count_errors(time, dout)
+    assert result.errors == 2
+    assert result.wrong_reads == 0
+
+
+def test_stuck_low_reads_every_one_wrong():
+    time, _ = waveform(PATTERN)
+    result = count_errors(time, np.zeros_like(time))
+    assert result.errors == 4
+    assert result.extra_edges == 0
+
+
+def test_short_record_fails():
+    time, dout = waveform(PATTERN, tail=0.0)
+    keep = time < START + 7.7 * PERIOD
+    with pytest.raises(MeasurementError, match="before the last sample point"):
+        count_errors(time[keep], dout[keep])
+
+
+def test_nan_in_record_fails():
+    time, dout = waveform(PATTERN)
+    dout[100] = np.nan
+    with pytest.raises(MeasurementError, match="dout holds NaN"):
+        count_errors(time, dout)
+
+
+def test_bad_bits_fail():
+    time, dout = waveform(PATTERN)
+    with pytest.raises(MeasurementError, match="bit 2"):
+        measure.bit_errors(time, dout, [1, 0, 2], PERIOD, START, VDD)
+    with pytest.raises(MeasurementError, match="bits is empty"):
+        measure.bit_errors(time, dout, [], PERIOD, START, VDD)
+
+
+def test_ringing_edges_are_single_edges():
+    # each edge of this dout overshoots by 15% and carries 20 mV of noise, none of it near vdd/2
+    data = np.loadtxt(CASES / "segment_10110001.csv", delimiter=",", comments="#")
+    result = measure.bit_errors(data[:, 0], data[:, 1], "10110001", 2e-6, 3e-6, 1.8)
+    assert result.errors == 0
+
+
+# CMRR from two drives
+
+ADM = 7.5 * np.exp(-0.3j)
+ACMDM = 0.004 * np.exp(1.2j)
+
+
+def drive(vid, vic, out_cm=0.9 + 0.01j):
+    vod = ADM * vid + ACMDM * vic
+    return {"inp": vic + vid / 2, "inn": vic - vid / 2, "outp": out_cm + vod / 2, "outn": out_cm - vod / 2}
+
+
+# the common-mode drive carries the detectors' own mismatch as a small differential part
+CM_CASE = drive(vid=0.002 * np.exp(0.5j), vic=1.0 * np.exp(-0.1j))
+DM_CASE = drive(vid=1.0, vic=0.03 - 0.01j)
+
+
+def test_two_drive_known_answer():
+    result = measure.cmrr_two_drive(CM_CASE, DM_CASE)
+    assert result.adm == pytest.approx(ADM, rel=1e-9)
+    assert result.acm_dm == pytest.approx(ACMDM, rel=1e-9)
+    assert result.cmrr_db == pytest.approx(20 * math.log10(7.5 / 0.004), rel=1e-9)
+
+    # dividing the common-mode output by the common-mode input would count the mismatch as conversion
+    naive = (CM_CASE["outp"] - CM_CASE["outn"]) / ((CM_CASE["inp"] + CM_CASE["inn"]) / 2)
+    assert abs(naive) > 3 * abs(ACMDM)
+
+
+def test_two_drive_cases_swapped():
+    forward = measure.cmrr_two_drive(CM_CASE, DM_CASE)
+    swapped = measure.cmrr_two_drive(DM_CASE, CM_CASE)
+    assert swapped.adm == pytest.approx(forward.adm, rel=1e-12)
+    assert swapped.acm_dm == pytest.approx(forward.acm_dm, rel=1e-12)
+    assert swapped.cmrr_db == pytest.approx(forward.cmrr_db, rel=1e-12)
+
+
+def test_two_drive_catches_factor_of_two():
+    # ACM-DM with vic taken as inp + inn would be half as large, 6 dB more CMRR
+    result = measure.cmrr_two_drive(CM_CASE, DM_CASE)
+    assert abs(result.cmrr_db - 20 * math.log10(7.5 / 0.002)) > 5.9
+    assert abs(result.acm_dm) == pytest.approx(0.004, rel=1e-9)
+
+
+def test_two_drive_singular_fails():
+    with pytest.raises(MeasurementError, match="not independent"):
+        measure.cmrr_two_drive(drive(0.0, 1.0), drive(0.0, 0.5j))
+
+
+def test_two_drive_missing_key_fails():
+    case = dict(DM_CASE)
+    del case["outn"]
+    with pytest.raises(MeasurementError, match="dm_case lacks outn"):
+        measure.cmrr_two_drive(CM_CASE, case)
+
+
+# integrated noise
+
+WHITE = 100e-9 * math.sqrt(299e3)
+
+
+@pytest.mark.parametrize("freq", [np.linspace(1e3, 300e3, 50), np.logspace(2, 7, 61)])
+def test_white_noise(freq):
+    density = np.full_like(freq, 100e-9)
+    assert measure.integrated_noise(freq, density) == pytest.approx(WHITE, rel=1e-12)
+
+
+def test_gain_refers_to_detector_output():
+    freq = np.logspace(2, 7, 61)
+    density = np.full_like(freq, 100e-9)
+    assert measure.integrated_noise(freq, density, gain=np.full_like(freq, 10.0)) == pytest.approx(WHITE / 10, rel=1e-12)
+
+
+def test_density_scales_linearly():
+    freq = np.logspace(2, 7, 61)
+    density = 100e-9 * (1 + 3e4 / freq)
+    single = measure.integrated_noise(freq, density)
+    assert measure.integrated_noise(freq, 2 * density) == pytest.approx(2 * single, rel=1e-12)
+
+
+def test_band_edges_interpolated_log_log():
+    # two points only, so the result is the trapezoid between the two edge values of a 1/f PSD
+    freq = np.array([1e2, 1e7])
+    density = 1e-6 / np.sqrt(freq)
+    value = measure.integrated_noise(freq, density, f_low=1.5e3, f_high=250e3)
+    edges = 1e-12 / np.array([1.5e3, 250e3])
+    assert value == pytest.approx(math.sqrt((250e3 - 1.5e3) * edges.sum() / 2), rel=1e-9)
+
+
+def test_band_outside_data_fails():
+    freq = np.logspace(4, 7, 31)
+    with pytest.raises(MeasurementError, match="not covered"):
+        measure.integrated_noise(freq, np.full_like(freq, 1e-7))
+
+
+def test_noise_bad_input_fails():
+    freq = np.logspace(2, 7, 11)
+    with pytest.raises(MeasurementError, match="lengths differ"):
+        measure.integrated_noise(freq, np.full(10, 1e-7))
+    with pytest.raises(MeasurementError, match="gain is zero"):
+        measure.integrated_noise(freq, np.full_like(freq, 1e-7), gain=np.zeros_like(freq))
+    with pytest.raises(MeasurementError, match="freq is not strictly increasing"):
+        measure.integrated_noise(freq[::-1], np.full_like(freq, 1e-7))
+
+
+# supply power
+
+def test_supply_power_time_weighted():
+    # 8 uA for 2 us, 20 uA for 1 us on a nonuniform grid
+    time = np.array([0.0, 0.5e-6, 2e-6, 2e-6, 3e-6])
+    current = np.array([8e-6, 8e-6, 8e-6, 20e-6, 20e-6])
+    assert measure.supply_power(time, current, 1.8) == pytest.approx(1.8 * 12e-6, rel=1e-12)
+
+
+def test_supply_power_from_time():
+    time = np.linspace(0, 20e-6, 201)
+    current = np.where(time < 5e-6, 50e-6, 8e-6)
+    assert measure.supply_power(time, current, 1.8, t_from=10e-6) == pytest.approx(14.4e-6, rel=1e-12)
+
+
+def test_supply_power_sign_convention():
+    time = np.linspace(0, 20e-6, 21)
+    with pytest.raises(MeasurementError, match="-i\\(vdd\\)"):
+        measure.supply_power(time, np.full_like(time, -8e-6), 1.8)
+
+
+def test_supply_power_bad_time_fails():
+    with pytest.raises(MeasurementError, match="time has 0 point"):
+        measure.supply_power([], [], 1.8)
+    with pytest.raises(MeasurementError, match="time is not monotonic"):
+        measure.supply_power([0.0, 2e-6, 1e-6], [8e-6, 8e-6, 8e-6], 1.8)
