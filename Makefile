@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 
-.PHONY: all install tables sizing test rx rx-step-check check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check plots check signoff clean
 
 all: install
 
@@ -33,6 +33,12 @@ rx-step-check: rx
 	mkdir -p build/step/deck build/step/fixed
 	$(STEP_ENV) SIGNOFF_DIR=build/step/deck $(PYTHON) -m coswake.bench rx --stop 9u
 	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed $(PYTHON) -m coswake.bench rx --stop 9u --max-step 57.6p
+
+# the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
+plots: install
+	test -f $(RX_RUN)/rx_trace.csv || $(MAKE) rx
+	$(PYTHON) -m coswake.plots $(RX_RUN)/rx_trace.csv doc/rx_segment.png \
+		--title "rx bench on the schematic, run $(notdir $(RX_RUN))"
 
 signoff: install
 	signoff run $(CONFIG)

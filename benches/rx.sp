@@ -10,7 +10,7 @@ venv envelope 0 pwl(0 0 1u 0 1.02u 1 5u 1 5.02u 0 9u 0 9.02u 1 17u 1 17.02u 0
 brf source 0 v = {emf}*v(envelope)*sin(2*3.14159265358979*f_carrier*time)
 rport source port 50
 
-.save v(dout) v(rf_in) v(xrx.det_sig) v(xrx.det_rep)
+.save v(dout) v(rf_in) v(xrx.det_sig) v(xrx.det_rep) v(envelope)
 
 * The detector rectifies each carrier cycle, and the default reltol lets the step
 * grow to a third of a period, which read the -40 dBm step 29% low against a run

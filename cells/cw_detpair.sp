@@ -33,8 +33,8 @@ XC1 det_sig vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5
 XC2 det_rep vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5 MHz and about 1 V/us fall
 
 * gate bias resistors
-XR1 vdd rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=70 $ 33 kohm, sets the 0.37 mV trim step with the DAC unit
-XR2 vdd rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=70 $ 33 kohm, sets the 0.37 mV trim step with the DAC unit
+XR1 vdd rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
+XR2 vdd rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
 
 * rf_bias decoupling
 XM19 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz

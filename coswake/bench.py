@@ -133,6 +133,20 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def write_trace(path, t, envelope, detector, dout, step=20e-9):
+    """The segment on a uniform grid for a plot: time, envelope, difference, dout.
+
+    Each row holds the means over one step, so the carrier ripple does not alias.
+    """
+    edges = np.arange(0.0, t[-1] + step / 2, step)
+    columns = [edges[:-1] + step / 2]
+    for values in (envelope, detector, dout):
+        area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
+        columns.append(np.diff(np.interp(edges, t, area)) / step)
+    np.savetxt(path, np.column_stack(columns), delimiter=",", fmt="%.6e",
+               header="time,envelope,difference,dout", comments="")
+
+
 def run_rx(stop=RX_STOP, max_step=None):
     root, workdir, ng = start("rx.log")
     receiver = load(ng, root, workdir, "benches/rx.sp")
@@ -152,6 +166,7 @@ def run_rx(stop=RX_STOP, max_step=None):
     detector = ng.vector("v(xrx.det_sig)") - ng.vector("v(xrx.det_rep)")
     figure("detector_swing_mv", float(np.max(detector) - detector[0]) * 1e3)
     figure("gate_peak_v", float(np.max(ng.vector("v(rf_in)"))))
+    write_trace(workdir / "rx_trace.csv", t, ng.vector("v(envelope)"), detector, dout)
     if stop != RX_STOP:
         crossings = t[1:][np.diff((dout > corner_vdd / 2).astype(int)) != 0]
         print("dout edges at " + " ".join(f"{edge * 1e6:.4f}" for edge in crossings) + " us", flush=True)

@@ -75,3 +75,13 @@ trim search's sweeps run in one loaded circuit and keep the state (0.44 to 0.49 
 of hysteresis at the detector output at tt). The offset and rx benches refuse any
 sweep pair whose rising trip is not above its falling trip, so a lost state fails
 the run instead of giving a wrong decision point.
+
+Trim step 12% above the plan
+----------------------------
+
+The first cut of the gate-bias resistors, 33 kohm (L = 70 um), gave a trim step of
+0.367 mV at tt, 27 C and 1.8 V, and 0.386 mV at 85 C and 1.98 V at the slow corner,
+against the planned 0.33 mV that leaves room for the 14% high res_high_po and the
+carry errors under the 0.6 mV limit. Rg is now 29 kohm (L = 62 um): the offset bench
+reads a mean step of 0.330 mV at tt (largest carry 0.338 mV) with a range of
+20.8 mV, about +-10.4 mV around the middle code.
