@@ -24,6 +24,9 @@ carrier period and the -40 dBm detector swing read 6.85 mV. A run over the first
 and moved the first dout edge by 0.2 us. Tightening reltol to 1e-4 in the rx deck
 gives 9.67 mV with a quarter of the points of the fixed-step run, so the deck keeps
 no maximum step and relies on the tighter tolerance (``make rx-step-check``).
+These figures are from the first cut's 33 kohm gate-bias resistors. After the change
+to 29 kohm the same check reads 10.18 mV against 9.98 mV, 2% high, because the figure
+is the largest point of the carrier ripple, and the dout edges agree within 3 ns.
 
 Detector step below the square law at the carrier
 -------------------------------------------------

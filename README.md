@@ -2,8 +2,8 @@
 
 coswake is an always-on 433.92 MHz OOK wake-up receiver for a battery-powered
 sensor chip, built at transistor level on SKY130 (sky130_fd_pr devices,
-res_high_po loads) and simulated in ngspice. It draws about 12 uW at the typical
-corner, including its 1 uA bias current. A 16-bit wake pattern is planned from
+res_high_po loads) and simulated in ngspice. It draws 12.0 uW at the typical
+corner, including its 1 uA bias current (power bench, schematic). A 16-bit wake pattern is planned from
 -36 to -10 dBm at every corner and from -40 dBm at typical. The first 8 bits of the
 pattern are received on transistors now.
 
@@ -13,7 +13,7 @@ stages and a continuous-time comparator with hysteresis turn the difference into
 data. The detectors deliver half of the envelope, and all of their temperature and
 supply drift, as common mode. The first gain stage therefore sits on a cascoded
 NMOS tail whose output resistance stays above 0.37 Gohm over the detectors' whole
-output range at every corner and sample, so that pair mismatch converts little of that common mode into a
+output range at every corner and sample (cmrr bench, 90 samples, schematic), so that pair mismatch converts little of that common mode into a
 differential error. A 6-bit current DAC trims the offset by steering current
 between the two detectors' gate-bias resistors, so the trim step drifts only with
 the resistor and the follower, not with 1/gm of the gain stage.
@@ -108,11 +108,15 @@ nominal +2.0 mV.
 | pin | kind | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | analog input | 1 uA drawn from vdd by the board. The pin sits near 1 V. |
-| rf_in | RF input | signal detector gate, about 0.5 pF with the pad |
-| rf_bias | analog output | DC return for the matching network, about vdd - 6 mV, 5.3 pF to vss on chip |
+| ibias | analog input | 1 uA drawn from vdd by the board. The pin sits at 1.02 V. |
+| rf_in | RF input | signal detector gate. The benches add the 0.3 pF pad. |
+| rf_bias | analog output | DC return for the matching network at vdd - 6.0 mV, decoupled on chip by about 5.3 pF of MOS capacitors (the sizing in cw_detpair) |
 | trim0 to trim5 | digital input | static trim code, trim5 is the MSB. A higher code raises the decision point, and code 32 gives no correction. |
 | dout | digital output | received data, high while the carrier is on |
+
+The pin voltages are the operating point of the power bench at tt with code 32
+(schematic, `build/signoff/coswake/spec/power/tt/run.sp` with an `op` in place of
+its transient).
 
 At -10 dBm the detector gate peaks at 2.64 V at tt (0.84 V above vdd) and at 2.86 V
 at fast_hot (0.88 V above its 1.98 V supply), beyond the rating of the 1.8 V
@@ -175,5 +179,9 @@ of dout as an error. Both benches load the deck once into ngspice's shared
 library, so the mismatch sample holds across the search and the transient.
 
 The rx transient has no maximum step. Its reltol of 1e-4 was chosen against a run
-with a maximum step of 1/40 of a carrier period, which it matches within 0.2% on
-the detector swing (see `doc/failures.rst`).
+with a maximum step of 1/40 of a carrier period over the first 9 us at tt and
+-40 dBm (`make rx-step-check`, schematic). With the present design the deck reads a
+largest detector change of 10.18 mV against 9.98 mV in the fixed-step run (2% high,
+a peak of the carrier ripple), and places the two dout edges within 3 ns of the
+fixed-step run's (1.2394 and 5.3682 us against 1.2415 and 5.3655 us). It takes 70 s
+for 42k points, where the fixed-step run takes 160 s for 156k points.
