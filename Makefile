@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/coswake.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check plots check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check plots gds check signoff clean
 
 all: install
 
@@ -40,8 +41,13 @@ plots: install
 	$(PYTHON) -m coswake.plots $(RX_RUN)/rx_trace.csv doc/rx_segment.png \
 		--title "rx bench on the schematic, run $(notdir $(RX_RUN))"
 
-signoff: install
-	signoff run $(CONFIG)
+# drawn core cells into build/gds
+gds:
+	$(PYTHON) layout/core.py build/gds
+
+# every configuration in signoff/, each run to its end before the result is given
+signoff: install gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
