@@ -1,9 +1,13 @@
-"""Draws the receiver's core cells on the sky130A layers with gdstk."""
+"""Draws the receiver's core cells, cw_gain1 and cw_detpair, on the sky130A layers with gdstk."""
 
 import pathlib
 import sys
 
 import gdstk
+
+# supply filter of the gate bias
+FILTER_SEGMENTS = 2      # K, res_high_po segments of 29 kohm from vdd to gate_supply
+FILTER_UNITS = 20        # N, w=20 l=20 MOS capacitor units on gate_supply
 
 GRID = 0.005
 
@@ -371,17 +375,212 @@ def gain1(port_heights):
     return sheet
 
 
-# heights of det_sig and det_rep on the detector pair's right edge
-DETECTOR_PORTS = (32.54, 24.54)
+# MOS capacitors and MIM capacitors
+
+def cap_rows(sheet, x, y, width, length, units, per_row, net, tap_x0, tap_x1):
+    """MOS capacitor fingers in rows, gates on net, sources, drains and taps on vss.
+
+    The bottom tap of the first row is the strip or ring that ends at y. Every row
+    gets a tap strip above its gate bar, and its strips reach the tap below on li.
+    Returns the gate bar of each row and the top of the last tap strip.
+    """
+    bars = []
+    tap_top = y
+    for first in range(0, units, per_row):
+        count = min(per_row, units - first)
+        row = mos_row(sheet, x, tap_top + 0.4, width, length, [(net, "top")] * count, ["vss"] * (count + 1), metal=False)
+        for strip in row["strips"]:
+            box = strip["li"]
+            sheet.box("li", box[0], tap_top - 0.1, box[2], box[3])
+        bars.append(row["bars"][(net, "top")])
+        strip_y = row["diff"][3] + 0.9
+        tap_box(sheet, tap_x0, strip_y, tap_x1, strip_y + 0.41)
+        tap_top = strip_y + 0.41
+    return bars, tap_top
+
+
+def mim_pair(sheet, x, y, size):
+    """Two MIM capacitors stacked in y on one vss bottom plate. Returns the met4 top plates."""
+    plate = sheet.box("m3", x, y, x + size + 0.4, y + 2 * size + 1.4)
+    plates = []
+    for index in range(2):
+        cx, cy = x + 0.2, y + 0.2 + index * (size + 1.0)
+        sheet.box("capm", cx, cy, cx + size, cy + size)
+        sheet.cuts("via3", cx + 0.4, cy + 0.4, cx + size - 0.4, cy + size - 0.4, 0.2, 0.2)
+        plates.append(sheet.box("m4", cx + 0.2, cy + 0.2, cx + size - 0.2, cy + size - 0.2))
+    return plate, plates
+
+
+# cw_detpair
+
+def detpair():
+    """Followers and sinks by the right edge, decoupling and gate bias on the left, supply filter on top."""
+    sheet = Sheet("cw_detpair")
+    column = 105.0
+    right = column + 19.6
+
+    # sinks: dummy, A B B A, dummy, one w=2 l=16 device each, stacked in y
+    sink_nets = ["vss", "det_sig", "det_rep", "det_rep", "det_sig", "vss"]
+    islands = []
+    for index, net in enumerate(sink_nets):
+        gate = "vss" if net == "vss" else "vbn"
+        islands.append(mos_row(sheet, column + 0.2, 1.2 + index * 3.1, 2.0, 16.0, [(gate, "top")], ["vss", net]))
+    rep_riser, sig_riser = islands[1]["strips"][1]["x"] + 0.8, islands[1]["strips"][1]["x"] + 1.6
+    for island, net in zip(islands, sink_nets):
+        source, drain = island["strips"][0]["m1"], island["strips"][1]["m1"]
+        middle = (source[1] + source[3]) / 2
+        sheet.hline("m1", middle, column - 0.8, source[0], 0.3)
+        bar = island["bars"][("vss" if net == "vss" else "vbn", "top")]
+        if net == "vss":
+            sheet.box("m1", column - 0.8, bar[1], drain[2], bar[3])
+            sheet.box("m1", drain[0], drain[1], drain[2], bar[3])
+            continue
+        riser = rep_riser if net == "det_rep" else sig_riser
+        sheet.hline("m1", middle, drain[0], riser, 0.3)
+        sheet.via(riser, middle, "m1", "m2" if net == "det_rep" else "m3")
+    vbn_x = column + 8.5
+    vbn_bars = [island["bars"][("vbn", "top")] for island in islands[1:-1]]
+    for bar in vbn_bars:
+        sheet.via(vbn_x, (bar[1] + bar[3]) / 2, "m1", "m2")
+    sheet.vline("m2", vbn_x, (vbn_bars[0][1] + vbn_bars[0][3]) / 2, (vbn_bars[-1][1] + vbn_bars[-1][3]) / 2, 0.32)
+    sheet.label("m2", "vbn", vbn_x, (vbn_bars[0][3] + vbn_bars[1][1]) / 2)
+
+    # followers: dummy, A A B B B B A A, dummy, fingers of w=15
+    order = ["A", "A", "B", "B", "B", "B", "A", "A"]
+    gates = [("tie", "top")] + [("rf_in", "top") if half == "A" else ("rep_gate", "bottom") for half in order] + [("tie", "top")]
+    nets = ["vdd", "vdd", "det_sig", "vdd", "det_rep", "vdd", "det_rep", "vdd", "det_sig", "vdd", "vdd"]
+    follower_y = islands[-1]["top"] + 1.0 + BAR_GAP + BAR
+    followers = mos_row(sheet, column + 0.5, follower_y, 15.0, 1.0, gates, nets, lvt=True)
+    buses = {"det_rep": follower_y + 3.5, "vdd": follower_y + 7.5, "det_sig": follower_y + 11.5}
+    for net, bus_y in buses.items():
+        xs = [strip_via(sheet, followers, index, bus_y) for index, name in enumerate(nets) if name == net]
+        end = right if net != "vdd" else max(xs)
+        sheet.hline("m2", bus_y, min(xs), end, 0.4)
+    for net in ("det_sig", "det_rep"):
+        sheet.label("m2", net, right - 0.2, buses[net])
+    rf_in = followers["bars"][("rf_in", "top")]
+    sheet.label("m1", "rf_in", *centre(rf_in))
+
+    # sink drains up to the follower sources
+    low = (islands[1]["strips"][1]["m1"][1] + islands[1]["strips"][1]["m1"][3]) / 2
+    sheet.vline("m2", rep_riser, low, buses["det_rep"], 0.32)
+    sheet.via(sig_riser, buses["det_sig"], "m2", "m3")
+    sheet.vline("m3", sig_riser, low, buses["det_sig"], 0.3)
+
+    # output capacitors above the followers
+    plate, tops = mim_pair(sheet, column + 0.3, followers["top"] + 1.5, 14.7)
+    rep_top, sig_top = tops
+    drop = column + 14.0
+    sheet.box("m4", drop - 0.25, buses["det_rep"] - 0.25, drop + 0.25, rep_top[1] + 0.5)
+    sheet.via(drop, buses["det_rep"], "m2", "m4")
+    side = column + 16.3
+    sheet.box("m4", sig_top[2] - 0.5, sig_top[3] - 2.0, side + 0.25, sig_top[3])
+    sheet.box("m4", side - 0.25, buses["det_sig"] - 0.25, side + 0.25, sig_top[3])
+    sheet.via(side, buses["det_sig"], "m2", "m4")
+    tab_y = plate[1] + 1.0
+    sheet.box("m3", column - 0.8 - 0.25, tab_y - 0.25, plate[0], tab_y + 0.25)
+    sheet.via(column - 0.795, tab_y, "m1", "m3")
+
+    # decoupling rows, rf_bias then rep_gate
+    decap_bars = {}
+    tap_top = 0.41
+    for net in ("rf_bias", "rep_gate"):
+        bars, tap_top = cap_rows(sheet, 1.5, tap_top, 10.0, 2.0, 32, 32, net, 0.41, column - 1.0)
+        decap_bars[net] = bars[0]
+
+    # gate bias and supply filter segments: dummy, R1, R2, dummy, filter, dummy
+    segments = ["dummy", "rf_bias", "rep_gate", "dummy"] + [f"filter{k}" for k in range(1, FILTER_SEGMENTS + 1)] + ["dummy"]
+    heads = resistor_group(sheet, 1.5, tap_top + 1.5, 0.69, 62.0, 1.2, len(segments), "x")
+    s_end = 1.5 + 4.16 + 62.0
+    block_top = tap_top + 1.5 + (len(segments) - 1) * 1.2 + 0.69
+    filter_bottom = block_top + 1.5
+    risers = {"vss": s_end + 0.55, "rf_bias": s_end + 1.3, "rep_gate": s_end + 2.1, "vdd": s_end + 2.9, "gate_supply": s_end + 3.7}
+
+    # supply filter capacitor rows on top
+    filter_bars, top_tap = cap_rows(sheet, 1.5, filter_bottom + 0.41, 20.0, 20.0, FILTER_UNITS, 5, "gate_supply", 0.41, column - 1.0)
+    tap_box(sheet, 0.41, filter_bottom, column - 1.0, filter_bottom + 0.41)
+    top = top_tap + 0.41
+    tap_ring(sheet, 0.0, 0.0, right, top)
+    tap_box(sheet, column - 1.0, 0.41, column - 0.59, top - 0.41)
+    sheet.label("m1", "vss", 0.2, top / 2)
+
+    # dummy segments on vss
+    sheet.vline("m1", risers["vss"], tap_top - 0.2, filter_bottom + 0.2, 0.3)
+    for name, (left, right_head) in zip(segments, heads):
+        if name == "dummy":
+            sheet.box("m1", 0.0, left[1], left[2], left[3])
+            sheet.box("m1", right_head[0], right_head[1], risers["vss"], right_head[3])
+
+    # filter chain from vdd on the right to gate_supply
+    chain = [heads[segments.index(f"filter{k}")] for k in range(1, FILTER_SEGMENTS + 1)]
+    for step, (lower, upper) in enumerate(zip(chain, chain[1:])):
+        end = 0 if step % 2 == 0 else 1
+        sheet.box("m1", lower[end][0], lower[end][1], lower[end][2], upper[end][3])
+    supply_end = 1 if FILTER_SEGMENTS % 2 == 0 else 0
+
+    def exit_right(head, net):
+        hx, hy = centre(head)
+        sheet.via(hx, hy, "m1", "m2")
+        sheet.hline("m2", hy, hx, risers[net], 0.32)
+        return hy
+
+    # gate_supply on the left, and on the right when K is even
+    supply_x = 3.0
+    ends = [heads[1][0], heads[2][0]] + ([chain[-1][0]] if supply_end == 0 else [])
+    for head in ends:
+        sheet.via(supply_x, centre(head)[1], "m1", "m2")
+    for bar in filter_bars:
+        sheet.via(supply_x, (bar[1] + bar[3]) / 2, "m1", "m2")
+    sheet.vline("m2", supply_x, centre(heads[1][0])[1], (filter_bars[-1][1] + filter_bars[-1][3]) / 2, 0.32)
+    sheet.label("m2", "gate_supply", supply_x, filter_bottom)
+    if supply_end == 1:
+        hy = exit_right(chain[-1][1], "gate_supply")
+        bar_y = (filter_bars[0][1] + filter_bars[0][3]) / 2
+        sheet.via(risers["gate_supply"], bar_y, "m1", "m2")
+        sheet.vline("m2", risers["gate_supply"], hy, bar_y, 0.32)
+
+    # rf_bias to its decoupling row
+    hy = exit_right(heads[1][1], "rf_bias")
+    bar_y = (decap_bars["rf_bias"][1] + decap_bars["rf_bias"][3]) / 2
+    sheet.via(risers["rf_bias"], bar_y, "m1", "m2")
+    sheet.vline("m2", risers["rf_bias"], hy, bar_y, 0.32)
+    sheet.label("m2", "rf_bias", risers["rf_bias"], (hy + bar_y) / 2)
+
+    # rep_gate to its decoupling row and the replica gates
+    hy = exit_right(heads[2][1], "rep_gate")
+    bar_y = (decap_bars["rep_gate"][1] + decap_bars["rep_gate"][3]) / 2
+    gate_bar = followers["bars"][("rep_gate", "bottom")]
+    gate_y = (gate_bar[1] + gate_bar[3]) / 2
+    sheet.via(risers["rep_gate"], bar_y, "m1", "m2")
+    sheet.vline("m2", risers["rep_gate"], hy, gate_y, 0.32)
+    sheet.via(gate_bar[0] + 0.2, gate_y, "m1", "m2")
+    sheet.hline("m2", gate_y, risers["rep_gate"], gate_bar[0] + 0.2, 0.32)
+    sheet.label("m2", "rep_gate", risers["rep_gate"], (hy + bar_y) / 2)
+
+    # vdd from the first filter segment to the follower drains
+    hy = exit_right(chain[0][1], "vdd")
+    sheet.vline("m2", risers["vdd"], hy, buses["vdd"], 0.32)
+    sheet.hline("m2", buses["vdd"], risers["vdd"], column + 1.0, 0.4)
+    sheet.label("m2", "vdd", risers["vdd"], hy)
+
+    return sheet
+
+
+def port_heights(sheet):
+    """Heights of det_sig and det_rep on the detector pair's right edge."""
+    found = {label.text: label.origin[1] for label in sheet.cell.labels}
+    return found["det_sig"], found["det_rep"]
 
 
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    sheet = gain1(DETECTOR_PORTS)
-    library = gdstk.Library("coswake_core", unit=1e-6, precision=1e-9)
-    library.add(sheet.cell)
-    library.write_gds(folder / f"{sheet.cell.name}.gds")
+    pair = detpair()
+    heights = port_heights(pair)
+    for sheet in (pair, gain1(heights)):
+        library = gdstk.Library("coswake_core", unit=1e-6, precision=1e-9)
+        library.add(sheet.cell)
+        library.write_gds(folder / f"{sheet.cell.name}.gds")
     return 0
 
 
