@@ -6,10 +6,12 @@ XM1 vdd rf_in det_sig vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 as=17.4 ad=17.4 p
 XM2 vdd rep_gate det_rep vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 as=17.4 ad=17.4 ps=120.6 pd=120.6 $ 60 um2 for about 1 mV pair offset sigma
 
 * sinks
-* Each sink is two w=2 l=16 devices that copy half of the 1 uA reference with
-* 64 um2 of gate, for a dI/I sigma near 0.5%.
-XM3 det_sig vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.5 uA, two 32 um2 devices for 0.5% current match
-XM4 det_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.5 uA, two 32 um2 devices for 0.5% current match
+* Each sink is two w=2 l=16 devices on vbn, 64 um2 of gate for a dI/I sigma near
+* 0.5%. Note that they copy 0.59 uA from the w=2 l=4 reference diode at a 1.1 V
+* drain, where a stack of four w=2 l=4 units copies 0.45 uA, because the long
+* device's threshold is not the short unit's (op at 27 C, all three processes).
+XM3 det_sig vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.59 uA, two 32 um2 devices for 0.5% current match
+XM4 det_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.59 uA, two 32 um2 devices for 0.5% current match
 
 * output filters
 XC1 det_sig vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5 MHz and about 1 V/us fall
