@@ -17,11 +17,11 @@ xcomp vdd vss g2p g2n dout vbn cw_comparator
 * estimated wire loads
 * Routes of 50 to 150 um on metal 1 and 2 at about 0.1 fF/um, more on the long
 * bias and trim nets. Ideal capacitors here stand for wiring, not for devices.
+* det_sig and det_rep have none, because the detector pair and gain1 abut and
+* that wiring is in their extracted layouts.
 cwire_rf_in rf_in vss 10f
 cwire_rf_bias rf_bias vss 15f
 cwire_rep_gate rep_gate vss 15f
-cwire_det_sig det_sig vss 8f
-cwire_det_rep det_rep vss 8f
 cwire_g1p g1p vss 6f
 cwire_g1n g1n vss 6f
 cwire_g2p g2p vss 6f
