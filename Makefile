@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check plots gds check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check plots gds layout-plot check signoff clean
 
 all: install
 
@@ -44,6 +44,10 @@ plots: install
 # drawn core cells into build/gds
 gds:
 	$(PYTHON) layout/core.py build/gds
+
+# both drawn cells side by side as doc/layout.png
+layout-plot: gds
+	$(PYTHON) layout/plot.py build/gds doc/layout.png
 
 # every configuration in signoff/, each run to its end before the result is given
 signoff: install gds
