@@ -43,8 +43,8 @@ DEVICES = [
            "detector 1.0 uA: weak inversion for the square law, 60 um2 for 1 mV offset"),
     Device("cw_detpair", "XM2", "nfet_01v8_lvt", "replica follower", 0.45e-6, 27.5, 1,
            "detector 1.0 uA: matches the signal follower"),
-    Device("cw_detpair", "XM3", "nfet_01v8", "follower sink unit", 0.225e-6, 14.6, 4,
-           "detector 1.0 uA: two strings of four reference units, dI/I sigma 0.5%", series=4),
+    Device("cw_detpair", "XM3", "nfet_01v8", "follower sink device", 0.225e-6, 14.6, 16,
+           "detector 1.0 uA: two w=2 l=16 devices per sink, dI/I sigma 0.5%"),
 
     Device("cw_trimdac", "XM1", "nfet_01v8", "reference copy", 18e-9, 14.8, 4,
            "trim 0.5 uA: 48 reference units in series for 1/48", series=48),

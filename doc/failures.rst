@@ -88,3 +88,22 @@ against the planned 0.33 mV that leaves room for the 14% high res_high_po and th
 carry errors under the 0.6 mV limit. Rg is now 29 kohm (L = 62 um): the offset bench
 reads a mean step of 0.330 mV at tt (largest carry 0.338 mV) with a range of
 20.8 mV, about +-10.4 mV around the middle code.
+
+Dummy sinks left in the LVS netlist
+-----------------------------------
+
+The first drawing of the detector sinks tied each end dummy's gate and source to
+vss but left its drain strip unconnected. Magic extracted both dummies as extra
+nfet_01v8 devices with a floating drain, and LVS counted 7 devices against 5. LVS
+drops a dummy only when its gate, source and drain share one net, so the dummy
+drains in ``layout/core.py`` now join their gate bars on vss, and the pair dummies
+are tied to the strip beside them (tail in gain1, vdd in the detectors).
+
+gain1 tail beyond the latch-up reach
+------------------------------------
+
+Centring gain1's pair on the detector port heights moved the cascode and sinks up
+by 2 um, and Magic's full rules reported LU.2 at the sink row, whose far corner was
+then more than 15 um from every p-tap contact of the ring. The tail rows now have
+their own tap strip underneath, which also takes the sink sources, so the reach no
+longer depends on where the ports sit.

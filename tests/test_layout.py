@@ -1,0 +1,46 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "core.py"
+
+
+@pytest.fixture(scope="module")
+def core():
+    spec = importlib.util.spec_from_file_location("core", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def cells(core):
+    pair = core.detpair()
+    return pair, core.gain1(core.port_heights(pair))
+
+
+def test_every_vertex_is_on_the_grid(cells):
+    for sheet in cells:
+        points = np.concatenate([polygon.points for polygon in sheet.cell.polygons])
+        steps = points / 0.005
+        assert np.abs(steps - np.round(steps)).max() < 1e-6, sheet.cell.name
+
+
+def test_gain1_inputs_meet_the_detector_outputs(cells):
+    pair, gain1 = cells
+    outputs = {label.text: label.origin for label in pair.cell.labels}
+    inputs = {label.text: label.origin for label in gain1.cell.labels}
+    assert inputs["inp"][1] == pytest.approx(outputs["det_sig"][1])
+    assert inputs["inn"][1] == pytest.approx(outputs["det_rep"][1])
+    assert inputs["inp"][1] != pytest.approx(inputs["inn"][1])
+
+
+def test_every_port_is_labelled(cells):
+    ports = {
+        "cw_detpair": {"vdd", "vss", "rf_in", "rf_bias", "rep_gate", "det_sig", "det_rep", "vbn"},
+        "cw_gain1": {"vdd", "vss", "inp", "inn", "outp", "outn", "vbn", "vbnc"},
+    }
+    for sheet in cells:
+        assert ports[sheet.cell.name] <= {label.text for label in sheet.cell.labels}
