@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 
-.PHONY: all install tables sizing test rx rx-step-check plots check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier plots check signoff clean
 
 all: install
 
@@ -33,6 +33,15 @@ rx-step-check: rx
 	mkdir -p build/step/deck build/step/fixed
 	$(STEP_ENV) SIGNOFF_DIR=build/step/deck $(PYTHON) -m coswake.bench rx --stop 9u
 	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed $(PYTHON) -m coswake.bench rx --stop 9u --max-step 57.6p
+
+# the supply step of the supply bench once more with a steady -36 dBm carrier, typical corner
+SUPPLY_RUN := build/signoff/coswake.sim.supply/spec/supply/tt
+SUPPLY_ENV = SIGNOFF_HEADER=$(SUPPLY_RUN)/header.spice SIGNOFF_NETLIST=$(SUPPLY_RUN)/cells.spice \
+	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.supply/spice
+supply-carrier: install
+	signoff sim $(CONFIG) supply --corner tt --samples 0
+	mkdir -p build/supply-carrier
+	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install

@@ -1,4 +1,4 @@
-"""Sign-off benches that decide between analyses: rx and offset.
+"""Sign-off benches that decide between analyses: rx, offset and supply.
 
 Each runs as one signoff command bench per corner and sample. The plain deck in
 benches/ is composed with the header and cells that signoff supplies, loaded once
@@ -39,6 +39,17 @@ HELD_CONDITIONS = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
 # conditions and carries for the trim step
 STEP_CONDITIONS = [(1.8, 27.0), (1.98, 85.0)]
 MAJOR_CARRIES = [7, 15, 23, 31, 39, 47, 55]
+
+# supply step and ripple
+SUPPLY_STEP = 10e-3
+SUPPLY_EDGE = 10e-9
+SUPPLY_RIPPLE = 10e-3
+QUIET = 1e-6
+STEP_HOLD = 20e-6
+# ripple frequency and the number of periods run
+RIPPLE_RUNS = [(10e3, 1), (100e3, 2), (1e6, 5)]
+# With a carrier the detectors need a few microseconds before the step.
+CARRIER_QUIET = 3e-6
 
 DIFF = "v(xrx.det_sig)-v(xrx.det_rep)"
 
@@ -222,15 +233,79 @@ def run_offset():
     return 0
 
 
+def supply_transient(receiver, stop, step, start, carrier):
+    """One transient of the supply bench: its response and a trace of time, vdd, difference and dout."""
+    receiver.ng.command(f"tran {step:g} {stop:g}")
+    t = receiver.ng.vector("time")
+    difference = receiver.ng.vector("v(xrx.det_sig)") - receiver.ng.vector("v(xrx.det_rep)")
+    dout = receiver.ng.vector("v(dout)")
+    response = measure.supply_response(t, difference, dout, receiver.vdd, start, carrier=carrier)
+    return response, np.column_stack([t, receiver.ng.vector("v(vdd)"), difference, dout])
+
+
+def run_supply(pin_dbm=None):
+    root, workdir, ng = start("supply.log")
+    receiver = load(ng, root, workdir, "benches/supply.sp")
+    corner_vdd, corner_temp = receiver.vdd, receiver.temp
+
+    began = time.monotonic()
+    result, points = receiver.trim()
+    figure("trim_code", result.code)
+    receiver.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
+    trimmed = time.monotonic()
+
+    # step down, hold, step back up
+    carrier = pin_dbm is not None
+    quiet = CARRIER_QUIET if carrier else QUIET
+    low = corner_vdd - SUPPLY_STEP
+    up = quiet + SUPPLY_EDGE + STEP_HOLD
+    stop = up + SUPPLY_EDGE + STEP_HOLD
+    ng.command(f"alter @vdd[pwl] = [ 0 {corner_vdd} {quiet:g} {corner_vdd} {quiet + SUPPLY_EDGE:g} {low} "
+               f"{up:g} {low} {up + SUPPLY_EDGE:g} {corner_vdd} ]")
+    runs = []
+    if carrier:
+        # open-circuit amplitude of the 50 ohm port, as in the rx deck
+        emf = 2 * np.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
+        ng.command(f"alter @vport[sin] = [ 0 {emf:.6g} 433.92e6 0 0 ]")
+        ng.command("option reltol=1e-4")
+        response, trace = supply_transient(receiver, stop, 10e-9, quiet, carrier=True)
+    else:
+        response, trace = supply_transient(receiver, stop, 20e-9, quiet, carrier=False)
+    np.savetxt(workdir / "supply_step.csv", trace, delimiter=",", fmt="%.6e",
+               header="time,vdd,difference,dout", comments="")
+    print(f"step of {SUPPLY_STEP * 1e3:g} mV: difference {response.before * 1e3:.4f} mV before, "
+          f"excursion {response.excursion * 1e3:+.4f} mV, {response.edges} dout edges", flush=True)
+    runs.append(response)
+
+    # ripple, one frequency at a time, starting after the quiet time
+    if not carrier:
+        for frequency, periods in RIPPLE_RUNS:
+            period = 1 / frequency
+            ng.command(f"alter @vdd[sin] = [ {corner_vdd} {SUPPLY_RIPPLE / 2:g} {frequency:g} {QUIET:g} 0 ]")
+            step = min(max(period / 200, 10e-9), 100e-9)
+            response, _ = supply_transient(receiver, QUIET + periods * period, step, QUIET, carrier=False)
+            print(f"ripple of {SUPPLY_RIPPLE * 1e3:g} mV pp at {frequency / 1e3:g} kHz: excursion "
+                  f"{response.excursion * 1e3:+.4f} mV, {response.edges} dout edges", flush=True)
+            runs.append(response)
+
+    figure("supply_edges", sum(run.edges for run in runs))
+    figure("excursion_mv", max((run.excursion for run in runs), key=abs) * 1e3)
+    print(f"timing: trim {trimmed - began:.1f} s, transients {time.monotonic() - trimmed:.1f} s", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coswake.bench")
-    parser.add_argument("bench", choices=["rx", "offset"])
+    parser.add_argument("bench", choices=["rx", "offset", "supply"])
     parser.add_argument("--stop", default=RX_STOP, help="rx: a shorter record, without bit errors")
     parser.add_argument("--max-step", help="rx: maximum time step, for the check of the step control")
+    parser.add_argument("--pin", type=float, help="supply: the step alone, with a steady carrier at this level (dBm)")
     args = parser.parse_args(argv)
     try:
         if args.bench == "rx":
             return run_rx(args.stop, args.max_step)
+        if args.bench == "supply":
+            return run_supply(args.pin)
         return run_offset()
     except (SimulationError, ValueError, KeyError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr, flush=True)

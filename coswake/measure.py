@@ -432,3 +432,45 @@ def supply_power(time, current, vdd, t_from=None):
             f"mean supply current is negative ({mean:g} A), pass the current flowing into the circuit (-i(vdd))"
         )
     return float(mean * vdd)
+
+
+# supply disturbance
+
+@dataclass(frozen=True)
+class SupplyResponse:
+    edges: int
+    excursion: float
+    before: float
+
+
+def supply_response(time, difference, dout, vdd, start, carrier=False):
+    """dout edges after start, and the departure of difference from its value at start.
+
+    difference is det_sig minus det_rep (V). The excursion keeps its sign and is the departure of
+    largest magnitude at or after start. dout must be low at start, or high with carrier=True, so
+    that a receiver already in the wrong state is not passed for lack of edges.
+    """
+    time = _array("time", time, minimum=2)
+    difference = _array("difference", difference, minimum=2)
+    dout = _array("dout", dout, minimum=2)
+    _same_length(time=time, difference=difference, dout=dout)
+    _increasing("time", time)
+    vdd = _number("vdd", vdd)
+    start = _number("start", start)
+    if vdd <= 0:
+        raise MeasurementError(f"vdd must be positive, got {vdd:g}")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+    threshold = vdd / 2
+    if (np.interp(start, time, dout) > threshold) != carrier:
+        state, expected = ("high", "no carrier") if not carrier else ("low", "a carrier")
+        raise MeasurementError(f"dout is {state} at {start:g} s with {expected}, before the disturbance")
+    after = time >= start
+    high = dout[after] > threshold
+    edges = int(np.count_nonzero(high[1:] != high[:-1]))
+
+    before = float(np.interp(start, time, difference))
+    departure = difference[after] - before
+    excursion = float(departure[np.argmax(np.abs(departure))])
+    return SupplyResponse(edges=edges, excursion=excursion, before=before)

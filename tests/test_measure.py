@@ -377,3 +377,66 @@ def test_supply_power_bad_time_fails():
         measure.supply_power([], [], 1.8)
     with pytest.raises(MeasurementError, match="time is not monotonic"):
         measure.supply_power([0.0, 2e-6, 1e-6], [8e-6, 8e-6, 8e-6], 1.8)
+
+
+# supply disturbance
+
+def supply_record(bump, glitch=False, carrier=False):
+    # -2 mV idle difference, a bump of the given height at 3 us, dout low (or high with a carrier)
+    time = np.linspace(0.0, 10e-6, 1001)
+    difference = -2e-3 + bump * np.exp(-((time - 3e-6) / 0.5e-6) ** 2)
+    dout = np.full_like(time, VDD if carrier else 0.0)
+    if glitch:
+        dout[(time > 3e-6) & (time < 4e-6)] = 0.0 if carrier else VDD
+    return time, difference, dout
+
+
+def test_supply_response_known_answer():
+    result = measure.supply_response(*supply_record(0.4e-3), VDD, 1e-6)
+    assert result.edges == 0
+    assert result.before == pytest.approx(-2e-3, abs=1e-9)
+    assert result.excursion == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_supply_response_keeps_sign():
+    result = measure.supply_response(*supply_record(-3.3e-3), VDD, 1e-6)
+    assert result.excursion == pytest.approx(-3.3e-3, rel=1e-6)
+
+
+def test_supply_response_counts_both_edges_of_a_false_wake_up():
+    assert measure.supply_response(*supply_record(3.3e-3, glitch=True), VDD, 1e-6).edges == 2
+
+
+def test_supply_response_ignores_the_time_before_start():
+    time, difference, dout = supply_record(0.0)
+    dout[time < 0.5e-6] = VDD
+    difference[time < 0.5e-6] = 5e-3
+    result = measure.supply_response(time, difference, dout, VDD, 1e-6)
+    assert result.edges == 0
+    assert result.excursion == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_response_with_carrier():
+    assert measure.supply_response(*supply_record(0.4e-3, carrier=True), VDD, 1e-6, carrier=True).edges == 0
+    assert measure.supply_response(*supply_record(3e-3, glitch=True, carrier=True), VDD, 1e-6,
+                                   carrier=True).edges == 2
+
+
+def test_supply_response_wrong_state_at_start_fails():
+    with pytest.raises(MeasurementError, match="dout is high"):
+        measure.supply_response(*supply_record(0.0, carrier=True), VDD, 1e-6)
+    with pytest.raises(MeasurementError, match="dout is low"):
+        measure.supply_response(*supply_record(0.0), VDD, 1e-6, carrier=True)
+
+
+def test_supply_response_bad_input_fails():
+    time, difference, dout = supply_record(0.0)
+    with pytest.raises(MeasurementError, match="array lengths differ"):
+        measure.supply_response(time, difference[:-1], dout, VDD, 1e-6)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.supply_response(time, difference, dout, VDD, 20e-6)
+    difference[500] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.supply_response(time, difference, dout, VDD, 1e-6)
+    with pytest.raises(MeasurementError, match="difference is missing"):
+        measure.supply_response(time, None, dout, VDD, 1e-6)
