@@ -33,8 +33,17 @@ XC1 det_sig vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5
 XC2 det_rep vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5 MHz and about 1 V/us fall
 
 * gate bias resistors
-XR1 vdd rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
-XR2 vdd rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
+XR1 gate_supply rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
+XR2 gate_supply rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
+
+* gate supply filter
+* Both Rg hang from one filtered node. At baseband the signal gate also carries the
+* board's block capacitor and pad, so its Rg C is about three times that of rep_gate.
+* A supply step must reach both gates through a pole much slower than either, or it
+* arrives as a differential pulse (3.3 mV at the detectors for a 10 mV step).
+XRF1 vdd gate_filter vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
+XRF2 gate_filter gate_supply vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
+XMF1 vss gate_supply vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 m=24 mult=24 $ 24 units, 75 pF for 4.5 us with 58 kohm, so a 10 mV step reaches the detectors as 0.38 mV at tt
 
 * rf_bias decoupling
 XM19 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz

@@ -88,3 +88,19 @@ against the planned 0.33 mV that leaves room for the 14% high res_high_po and th
 carry errors under the 0.6 mV limit. Rg is now 29 kohm (L = 62 um): the offset bench
 reads a mean step of 0.330 mV at tt (largest carry 0.338 mV) with a range of
 20.8 mV, about +-10.4 mV around the middle code.
+
+False wake-up on a supply step
+------------------------------
+
+With each Rg running straight from vdd, a -10 mV supply step with a 10 ns edge
+at tt and code 38 (no carrier) moved det_sig minus det_rep by +3.27 mV and
+raised dout 0.4 us after the step, with a second edge on the way back up
+(supply bench, schematic). At baseband the signal gate also carries the board's
+10 pF block capacitor and the 0.3 pF pad through the inductors, so its Rg C is
+about 450 ns against 150 ns on rep_gate, and the two gates followed the step at
+different speeds. Both Rg now hang from one node, gate_supply, which is fed from
+vdd through two Rg segments (58 kohm) and held by 24 MOS capacitor units (75 pF),
+so a step reaches both gates through a 4.5 us pole. The same bench now reads
++0.38 mV and no dout edge at tt, slow_cold and fast_hot. The DAC's 0.41 uA through
+the filter resistor lowers both gates by 24 mV and the detector level by 21 mV at
+tt. A third segment would have needed fewer units but drops 36 mV.
