@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier plots check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail plots check signoff clean
 
 all: install
 
@@ -42,6 +42,12 @@ supply-carrier: install
 	signoff sim $(CONFIG) supply --corner tt --samples 0
 	mkdir -p build/supply-carrier
 	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
+
+# gain1's tail resistance and pair gm over the cmrr bench's common-mode points, schematic only
+TAIL_RUNS := build/signoff/coswake.sim.gain1_tail/spec/gain1_tail
+gain1-tail:
+	signoff sim design/coswake.toml gain1_tail --corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2
+	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^point" $(TAIL_RUNS)/$$corner/run.log; done
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install

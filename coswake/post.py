@@ -62,10 +62,11 @@ def cmrr(folder):
     for index in range(CMRR_POINTS):
         names, data = read_table(folder / f"cmrr_op_{index}.txt")
         op = dict(zip(names, data[0]))
+        missing = [node for node in ("v(det_sig)", "v(det_rep)") if node not in op]
+        if missing:
+            raise measure.MissingNode(missing)
         level = (op["v(det_sig)"] + op["v(det_rep)"]) / 2
-        predicted = measure.acm_dm_from_op(op)
-        line = [f"point {index}: detector level {level:.4f} V, RSS {op['rss'] / 1e6:.1f} Mohm, "
-                f"ACM-DM from the op {abs(predicted):.3e}"]
+        line = [f"point {index}: detector level {level:.4f} V"]
         for band in ("dc", "1mhz"):
             cm = _case(read_phasors(folder / f"cmrr_cm_{band}_{index}.txt"))
             dm = _case(read_phasors(folder / f"cmrr_dm_{band}_{index}.txt"))

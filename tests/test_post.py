@@ -63,3 +63,49 @@ def test_noise_refers_and_integrates(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     figure = [line for line in lines if line.startswith("detector_out_uv")]
     assert float(figure[0].split("=")[1]) == pytest.approx(0.1 * 299e3 ** 0.5, rel=1e-3)
+
+
+def write_cmrr_point(folder, index, acm_dm, level=1.2):
+    # gain1 with ADM 7.5; the common-mode drive carries a differential part, as through the networks
+    write(folder / f"cmrr_op_{index}.txt", " v(det_sig) v(det_rep) v(g1p) v(g1n)\n"
+          f" {level + 0.001:.6f} {level - 0.001:.6f} 1.5 1.5\n")
+    for band in ("dc", "1mhz"):
+        for mode, (vid, vic) in (("cm", (0.3 - 0.2j, 0.5 - 0.4j)), ("dm", (0.8, 0.4))):
+            vod = 7.5 * vid + acm_dm[band] * vic
+            values = [vic + vid / 2, vic - vid / 2, 1.0 + vod / 2, 1.0 - vod / 2]
+            row = " ".join(f"{v.real:.12e} {v.imag:.12e}" for v in map(complex, values))
+            write(folder / f"cmrr_{mode}_{band}_{index}.txt",
+                  " frequency v(det_sig) v(det_sig) v(det_rep) v(det_rep) v(g1p) v(g1p) v(g1n) v(g1n)\n"
+                  f" 1.0 {row}\n")
+
+
+def cmrr_figures(output):
+    return {line.split("=")[0].strip(): float(line.split("=")[1])
+            for line in output.splitlines() if line.startswith("cmrr_")}
+
+
+def test_cmrr_worst_point_from_nets_alone(tmp_path, capsys):
+    for index in range(post.CMRR_POINTS):
+        # point 3 is the worst at DC, point 0 at 1 MHz
+        dc = 7.5e-3 if index == 3 else 7.5e-5
+        mhz = 7.5e-2 if index == 0 else 7.5e-3
+        write_cmrr_point(tmp_path, index, {"dc": dc, "1mhz": mhz})
+    post.cmrr(tmp_path)
+    figures = cmrr_figures(capsys.readouterr().out)
+    assert figures["cmrr_dc_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["cmrr_1mhz_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_cmrr_missing_point_fails(tmp_path):
+    for index in range(post.CMRR_POINTS - 1):
+        write_cmrr_point(tmp_path, index, {"dc": 1e-4, "1mhz": 1e-3})
+    with pytest.raises(measure.MeasurementError, match="cmrr_op_4.txt was not written"):
+        post.cmrr(tmp_path)
+
+
+def test_cmrr_op_without_detector_nets_fails(tmp_path):
+    for index in range(post.CMRR_POINTS):
+        write_cmrr_point(tmp_path, index, {"dc": 1e-4, "1mhz": 1e-3})
+    write(tmp_path / "cmrr_op_2.txt", " v(g1p) v(g1n)\n 1.5 1.5\n")
+    with pytest.raises(measure.MissingNode):
+        post.cmrr(tmp_path)
