@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail plots check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots check signoff clean
 
 all: install
 
@@ -48,6 +48,10 @@ TAIL_RUNS := build/signoff/coswake.sim.gain1_tail/spec/gain1_tail
 gain1-tail:
 	signoff sim design/coswake.toml gain1_tail --corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2
 	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^point" $(TAIL_RUNS)/$$corner/run.log; done
+
+# each block's shortest bench once at every crossing corner, printed as one table
+crossings:
+	$(PYTHON) -m coswake.crossings crossings/coswake.toml
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install
