@@ -10,11 +10,11 @@ import tomllib
 
 # bench and the blocks it stands for
 BENCHES = [
-    ("cmrr", "detector pair, gain1"),
-    ("offset", "trim DAC, comparator"),
-    ("noise", "gain2, whole chain"),
+    ("cmrr", "detector pair and gain1"),
+    ("offset", "trim DAC and comparator"),
+    ("noise", "gain2 and the whole chain"),
     ("power", "bias"),
-    ("supply", "detector pair, whole chain"),
+    ("supply", "detector pair and the whole chain"),
 ]
 CROSSINGS = ["slow_cold_typical", "fast_hot_low_supply", "slow_low_passives", "fast_high_passives"]
 
@@ -138,7 +138,7 @@ def main(argv=None):
             print(f"failed: {result}", file=sys.stderr)
     text, failures = table(results, limits(args.config))
     print(text)
-    print("\nblocks: " + "; ".join(f"{bench} for the {blocks}" for bench, blocks in BENCHES))
+    print("\nblocks: " + ", ".join(f"{bench} ({blocks})" for bench, blocks in BENCHES))
     return 1 if failures else 0
 
 
