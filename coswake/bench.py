@@ -50,6 +50,7 @@ STEP_HOLD = 20e-6
 RIPPLE_RUNS = [(10e3, 1), (100e3, 2), (1e6, 5)]
 # With a carrier the detectors need a few microseconds before the step.
 CARRIER_QUIET = 3e-6
+CARRIER_WINDOW = 100e-9
 
 DIFF = "v(xrx.det_sig)-v(xrx.det_rep)"
 
@@ -144,16 +145,21 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def window_means(t, values, step):
+    """Centres of the windows of one step from the start of the record, and the mean of values over each."""
+    edges = np.arange(0.0, t[-1] + step / 2, step)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
+    return edges[:-1] + step / 2, np.diff(np.interp(edges, t, area)) / step
+
+
 def write_trace(path, t, envelope, detector, dout, step=20e-9):
     """The segment on a uniform grid for a plot: time, envelope, difference, dout.
 
     Each row holds the means over one step, so the carrier ripple does not alias.
     """
-    edges = np.arange(0.0, t[-1] + step / 2, step)
-    columns = [edges[:-1] + step / 2]
+    columns = [window_means(t, envelope, step)[0]]
     for values in (envelope, detector, dout):
-        area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
-        columns.append(np.diff(np.interp(edges, t, area)) / step)
+        columns.append(window_means(t, values, step)[1])
     np.savetxt(path, np.column_stack(columns), delimiter=",", fmt="%.6e",
                header="time,envelope,difference,dout", comments="")
 
@@ -234,12 +240,22 @@ def run_offset():
 
 
 def supply_transient(receiver, stop, step, start, carrier):
-    """One transient of the supply bench: its response and a trace of time, vdd, difference and dout."""
+    """One transient of the supply bench: its response and a trace of time, vdd, difference and dout.
+
+    With a carrier the excursion is taken from 100 ns means of the difference, which hold
+    43 carrier periods each, so that the carrier ripple is not counted as a supply effect.
+    """
     receiver.ng.command(f"tran {step:g} {stop:g}")
     t = receiver.ng.vector("time")
     difference = receiver.ng.vector("v(xrx.det_sig)") - receiver.ng.vector("v(xrx.det_rep)")
     dout = receiver.ng.vector("v(dout)")
     response = measure.supply_response(t, difference, dout, receiver.vdd, start, carrier=carrier)
+    if carrier:
+        grid, mean = window_means(t, difference, CARRIER_WINDOW)
+        _, mean_dout = window_means(t, dout, CARRIER_WINDOW)
+        smooth = measure.supply_response(grid, mean, mean_dout, receiver.vdd, start, carrier=True)
+        response = measure.SupplyResponse(edges=response.edges, excursion=smooth.excursion,
+                                          before=smooth.before)
     return response, np.column_stack([t, receiver.ng.vector("v(vdd)"), difference, dout])
 
 
@@ -249,7 +265,7 @@ def run_supply(pin_dbm=None):
     corner_vdd, corner_temp = receiver.vdd, receiver.temp
 
     began = time.monotonic()
-    result, points = receiver.trim()
+    result, _ = receiver.trim()
     figure("trim_code", result.code)
     receiver.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
     trimmed = time.monotonic()

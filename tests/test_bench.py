@@ -40,3 +40,14 @@ def test_trace_holds_window_means_on_a_uniform_grid(tmp_path):
     assert np.allclose(data[:, 3], -data[:, 0] * 1e6)
     # the carrier averages out instead of aliasing
     assert np.all(np.abs(data[:, 2] - 2.0) < 0.2)
+
+
+def test_window_means_remove_the_carrier():
+    import numpy as np
+    t = np.linspace(0.0, 1e-6, 200001)
+    values = 11.7e-3 + 5e-3 * np.sin(2 * np.pi * 433.92e6 * t)
+    values[t > 0.5e-6] += 0.4e-3
+    centres, means = bench.window_means(t, values, 100e-9)
+    assert np.allclose(centres, np.arange(10) * 100e-9 + 50e-9)
+    assert np.allclose(means[:5], 11.7e-3, atol=5e-5)
+    assert np.allclose(means[5:], 12.1e-3, atol=5e-5)
