@@ -2,7 +2,7 @@ coswake supply: 10 mV supply step and ripple with no carrier
 .include $ROOT/cells/coswake.sp
 .include $ROOT/benches/fixture.sp
 
-* port terminated through a source that carries the carrier only in the run with one
+* port terminated through vport, which carries a carrier only in make supply-carrier
 vport source 0 dc 0
 rport source port 50
 
