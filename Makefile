@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check plots gds layout-plot check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots gds layout-plot check signoff clean
 
 all: install
 
@@ -34,6 +34,25 @@ rx-step-check: rx
 	mkdir -p build/step/deck build/step/fixed
 	$(STEP_ENV) SIGNOFF_DIR=build/step/deck $(PYTHON) -m coswake.bench rx --stop 9u
 	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed $(PYTHON) -m coswake.bench rx --stop 9u --max-step 57.6p
+
+# the supply step of the supply bench once more with a steady -36 dBm carrier, typical corner
+SUPPLY_RUN := build/signoff/coswake.sim.supply/spec/supply/tt
+SUPPLY_ENV = SIGNOFF_HEADER=$(SUPPLY_RUN)/header.spice SIGNOFF_NETLIST=$(SUPPLY_RUN)/cells.spice \
+	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.supply/spice
+supply-carrier: install
+	signoff sim $(CONFIG) supply --corner tt --samples 0
+	mkdir -p build/supply-carrier
+	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
+
+# gain1's tail resistance and pair gm over the cmrr bench's common-mode points, schematic only
+TAIL_RUNS := build/signoff/coswake.sim.gain1_tail/spec/gain1_tail
+gain1-tail:
+	signoff sim design/coswake.toml gain1_tail --corner tt,slow_cold,fast_hot --schematic --samples 0 -j 2
+	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^point" $(TAIL_RUNS)/$$corner/run.log; done
+
+# each block's shortest bench once at every crossing corner, printed as one table
+crossings:
+	$(PYTHON) -m coswake.crossings crossings/coswake.toml
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install

@@ -21,12 +21,14 @@ XC2 det_rep vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5
 XR1 gate_supply rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
 XR2 gate_supply rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
 
-* supply filter
-* Both gate-bias resistors return to gate_supply, so the two gates see the same
-* filtered supply and a supply step arrives at both as common mode.
-XR3 vdd supply_filter1 vss sky130_fd_pr__res_high_po w=0.69 l=62 $ one of K = 2 segments, 58 kohm with XM5 for a pole near 40 kHz
-XR4 supply_filter1 gate_supply vss sky130_fd_pr__res_high_po w=0.69 l=62 $ one of K = 2 segments, 58 kohm with XM5 for a pole near 40 kHz
-XM5 vss gate_supply vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=20 mult=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ N = 20 units, about 66 pF of filter capacitance
+* gate supply filter
+* Both Rg hang from one filtered node. At baseband the signal gate also carries the
+* board's block capacitor and pad, so its Rg C is about three times that of rep_gate.
+* A supply step must reach both gates through a pole much slower than either, or it
+* arrives as a differential pulse (3.3 mV at the detectors for a 10 mV step).
+XR3 vdd supply_filter1 vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
+XR4 supply_filter1 gate_supply vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
+XM5 vss gate_supply vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 24 units, 75 pF for 4.5 us with 58 kohm, so a 10 mV step reaches the detectors as 0.38 mV at tt
 
 * decoupling
 XM6 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=8 mult=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 5.3 pF, RF ground at 434 MHz

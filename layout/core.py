@@ -7,7 +7,7 @@ import gdstk
 
 # supply filter of the gate bias
 FILTER_SEGMENTS = 2      # K, res_high_po segments of 29 kohm from vdd to gate_supply
-FILTER_UNITS = 20        # N, w=20 l=20 MOS capacitor units on gate_supply
+FILTER_UNITS = 24        # N, w=20 l=20 MOS capacitor units on gate_supply
 
 GRID = 0.005
 
