@@ -1,5 +1,14 @@
 #!/usr/bin/env python3
-"""Write cells/cw_trimdac.sp, the 6-bit binary current-steering trim DAC."""
+"""Write cells/cw_trimdac.sp, the 6-bit binary current-steering trim DAC.
+
+Every group of equal units is one instance of the kit device per device of the
+unit's series stack, with m = N and the kit's mult = N (design review R16, R17):
+ngspice multiplies the current and capacitances exactly and the kit scales the
+mismatch sigma by 1/sqrt(l w mult), so the group keeps the unit's model bin and
+corner shift and its one draw has the sigma of N independent units. A wider or
+nf-fingered device is not N units (8 fingers of the 1 x 16 um unit conduct 18%
+more than 8 units at tt).
+"""
 
 import pathlib
 
@@ -7,8 +16,18 @@ BITS = 6
 UNIT_WIDTH = 1.0
 UNIT_LENGTH = 16.0
 UNIT_SERIES = 2
-DIODE_UNITS = 3
-REFERENCE_SERIES = 48
+# The reference: REFERENCE_SERIES units of the 1 uA reference diode (w=2 l=4) in
+# series copy it into a pmos diode of PMOS_DIODE_UNITS units, and one pmos unit
+# feeds the unit diode of DIODE_UNITS DAC units. Chosen against the first cut's
+# 48-device stack into a diode of three units (6.274 nA a unit at tt, 27 C, 1.8 V
+# and 6.272 nA at 85 C, 1.98 V, outputs at vdd - 6 mV): 4, 37 and 1 give 6.257 and
+# 6.272 nA, within 0.3% at tt, ss and ff, for 0.19 uA more supply current. One copy
+# unit needs 1 uA, and its drain voltage moves the ratio 2% from 27 C to 85 C.
+DIODE_UNITS = 1
+REFERENCE_WIDTH = 2.0
+REFERENCE_LENGTH = 4.0
+REFERENCE_SERIES = 4
+PMOS_DIODE_UNITS = 37
 PMOS_WIDTH = 2.0
 PMOS_LENGTH = 10.0
 PMOS_SERIES = 2
@@ -35,17 +54,19 @@ class Netlist:
     def blank(self):
         self.lines.append("")
 
-    def mos(self, drain, gate, source, bulk, model, width, length, reason):
+    def mos(self, drain, gate, source, bulk, model, width, length, reason, units=1):
+        """One kit device; units > 1 makes it that many exact copies (m and mult)."""
         self.count += 1
+        copies = f" m={units} mult={units}" if units > 1 else ""
         self.lines.append(
             f"XM{self.count} {drain} {gate} {source} {bulk} {model} "
-            f"w={width:g} l={length:g} {junctions(width)} $ {reason}"
+            f"w={width:g} l={length:g} {junctions(width)}{copies} $ {reason}"
         )
 
-    def stack(self, top, gate, bottom, bulk, model, width, length, series, prefix, reason):
+    def stack(self, top, gate, bottom, bulk, model, width, length, series, prefix, reason, units=1):
         nodes = [top] + [f"{prefix}_{k}" for k in range(1, series)] + [bottom]
         for k in range(series):
-            self.mos(nodes[k], gate, nodes[k + 1], bulk, model, width, length, reason)
+            self.mos(nodes[k], gate, nodes[k + 1], bulk, model, width, length, reason, units)
 
 
 def build():
@@ -55,23 +76,31 @@ def build():
     net.lines.append(f".subckt cw_trimdac {ports}")
     net.blank()
 
-    net.comment("reference sink from vbn")
-    net.comment("48 unit devices in series copy the 1 uA reference at about 1/55 (18 nA).")
-    net.stack("mirror_gate", "vbn", "vss", "vss", NFET, 2, 4, REFERENCE_SERIES, "reference",
-              "unit of the 1 uA reference, 48 in series")
+    unit_reason = "unit, 32 um2 in moderate inversion for 1.5% sigma"
+    net.comment("reference")
+    net.comment(f"{REFERENCE_SERIES} units of the 1 uA reference diode in series copy it at about 1/4.5 "
+                f"(0.22 uA) into a pmos")
+    net.comment(f"diode of {PMOS_DIODE_UNITS} units, and one pmos unit gives 1/{PMOS_DIODE_UNITS} of it "
+                f"to the unit diode.")
+    net.comment("The ratio is set by m on unit devices (no bin is longer than 100 um, so the first cut's")
+    net.comment("48 units in series can't become one device). It keeps the first cut's unit current")
+    net.comment("within 0.3%, and the stack holds the copy's drain voltage off its ratio.")
+    net.stack("mirror_gate", "vbn", "vss", "vss", NFET, REFERENCE_WIDTH, REFERENCE_LENGTH,
+              REFERENCE_SERIES, "reference",
+              f"unit of the 1 uA reference, {REFERENCE_SERIES} in series for the ratio and "
+              "against drain voltage")
     net.blank()
 
     net.comment("pmos mirror")
     net.stack("mirror_gate", "mirror_gate", "vdd", "vdd", PFET, PMOS_WIDTH, PMOS_LENGTH, PMOS_SERIES,
-              "mirror_in", "40 um2 for 1.3% ratio sigma")
+              "mirror_in", f"diode, {PMOS_DIODE_UNITS} units for the ratio", PMOS_DIODE_UNITS)
     net.stack("unit_gate", "mirror_gate", "vdd", "vdd", PFET, PMOS_WIDTH, PMOS_LENGTH, PMOS_SERIES,
-              "mirror_out", "40 um2 for 1.3% ratio sigma")
+              "mirror_out", "one unit, 40 um2 for 1.3% ratio sigma")
     net.blank()
 
-    net.comment("unit diode, three units")
-    for k in range(DIODE_UNITS):
-        net.stack("unit_gate", "unit_gate", "vss", "vss", NFET, UNIT_WIDTH, UNIT_LENGTH, UNIT_SERIES,
-                  f"diode{k}", "unit, 32 um2 in moderate inversion for 1.5% sigma")
+    net.comment(f"unit diode, {DIODE_UNITS} unit{'s' if DIODE_UNITS > 1 else ''}")
+    net.stack("unit_gate", "unit_gate", "vss", "vss", NFET, UNIT_WIDTH, UNIT_LENGTH, UNIT_SERIES,
+              "diode", (f"{DIODE_UNITS} units, each a " if DIODE_UNITS > 1 else "") + unit_reason, DIODE_UNITS)
     net.blank()
 
     net.comment("complements")
@@ -83,9 +112,9 @@ def build():
     for bit in range(BITS):
         units = 2 ** bit
         net.comment(f"bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        for k in range(units):
-            net.stack(f"bit{bit}", "unit_gate", "vss", "vss", NFET, UNIT_WIDTH, UNIT_LENGTH, UNIT_SERIES,
-                      f"bit{bit}_unit{k}", "unit, 32 um2 in moderate inversion for 1.5% sigma")
+        net.stack(f"bit{bit}", "unit_gate", "vss", "vss", NFET, UNIT_WIDTH, UNIT_LENGTH, UNIT_SERIES,
+                  f"bit{bit}_unit",
+                  (f"{units} units, each a " if units > 1 else "") + unit_reason, units)
         switch = SWITCH_WIDTH * units
         net.mos("outa", f"trim{bit}", f"bit{bit}", "vss", NFET, switch, 0.15, "switch, width by weight")
         net.mos("outb", f"trim{bit}_b", f"bit{bit}", "vss", NFET, switch, 0.15, "switch, width by weight")
@@ -94,7 +123,7 @@ def build():
     net.comment("always-on unit to outb")
     net.comment("Its switch is held on so that the unit sees the same drain voltage as the others.")
     net.stack("always_on", "unit_gate", "vss", "vss", NFET, UNIT_WIDTH, UNIT_LENGTH, UNIT_SERIES,
-              "always_on_unit", "unit, 32 um2 in moderate inversion for 1.5% sigma")
+              "always_on_unit", unit_reason)
     net.mos("outb", "vdd", "always_on", "vss", NFET, SWITCH_WIDTH, 0.15, "switch, always on")
     net.blank()
 
