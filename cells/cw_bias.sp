@@ -16,7 +16,6 @@ XR5 string4 vbn vss sky130_fd_pr__res_high_po w=0.35 l=68 $ 4 x 64 kohm for 0.25
 
 * decoupling
 XM2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 0.8 pF, holds vbn against sink drain kicks
-XM3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 0.8 pF, vbnc sees 0.35 Mohm
-XM4 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 0.8 pF, vbnc sees 0.35 Mohm
+XM3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=2 mult=2 $ two units of about 0.8 pF, vbnc sees 0.35 Mohm
 
 .ends cw_bias

@@ -8,27 +8,15 @@ XM3 common vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 p
 
 * loads with positive feedback
 * Ratios are built from equal units because the lvt PMOS threshold moves with width
-* (one W=12 device carries about a third less than six W=2 units).
-XM4A left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode, one of two units
-XM4B left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode, one of two units
-XM5A right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode, one of two units
-XM5B right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode, one of two units
-XM6A right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
-XM6B right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
-XM6C right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
-XM7A left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
-XM7B left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
-XM7C left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cross unit, 3 to 2 sets the hysteresis
+* (one W=12 device carries about a third less than six W=2 units). Each group is one
+* instance of the unit with m and the kit's mult, which is that many exact units.
+XM4 left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ diode, two units
+XM5 right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ diode, two units
+XM6 right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3 $ cross, three units, 3 to 2 sets the hysteresis
+XM7 left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3 $ cross, three units, 3 to 2 sets the hysteresis
 
 * gain stage
-XM8A drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8B drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8C drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8D drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8E drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8F drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8G drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
-XM8H drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 8 units against 2, beats the sink from 40% of the tail
+XM8 drive right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8 $ 8 units against 2, beats the sink from 40% of the tail
 XM9 drive vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.5 uA sink
 
 * output inverter

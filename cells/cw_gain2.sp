@@ -11,7 +11,6 @@ XR2 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm for a gain ne
 
 * tail
 XM3 tail vbnc sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode, 2 um per uA
-XM4 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit sink
-XM5 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit sink
+XM4 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ two 1 uA unit sinks
 
 .ends cw_gain2

@@ -70,7 +70,7 @@ DEVICES = [
            "comparator 1.0 uA: standard Vt keeps the common source low"),
     Device("cw_comparator", "XM3", "nfet_01v8", "tail", 0.46e-6, 15, 4,
            "comparator 1.0 uA: half a reference unit"),
-    Device("cw_comparator", "XM4A", "pfet_01v8_lvt", "load unit", 0.12e-6, 15.5, 2,
+    Device("cw_comparator", "XM4", "pfet_01v8_lvt", "load unit", 0.12e-6, 15.5, 2,
            "comparator 1.0 uA: 2 diode and 3 cross-coupled units set the hysteresis"),
 ]
 
