@@ -8,25 +8,19 @@ XM2 vdd rep_gate det_rep vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 as=17.4 ad=17.
 * signal sink
 * Two strings of four unit devices copy half of the 1 uA reference with 64 um2 of
 * gate, for a dI/I sigma near 0.5%. The stack runs about 10% below half because the
-* reference diode gains from its higher drain voltage.
-XM3 det_sig vbn signal_sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM4 signal_sink1_1 vbn signal_sink1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM5 signal_sink1_2 vbn signal_sink1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM6 signal_sink1_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM7 det_sig vbn signal_sink2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM8 signal_sink2_1 vbn signal_sink2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM9 signal_sink2_2 vbn signal_sink2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM10 signal_sink2_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
+* reference diode gains from its higher drain voltage. The two strings are one stack
+* of four kit devices with m=2 mult=2, which is two exact strings. One w=2 l=16 device
+* is not: it falls in another bin and conducts 31% more than four units in series.
+XM3 det_sig vbn signal_sink_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM4 signal_sink_1 vbn signal_sink_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM5 signal_sink_2 vbn signal_sink_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM6 signal_sink_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
 
 * replica sink
-XM11 det_rep vbn replica_sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM12 replica_sink1_1 vbn replica_sink1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM13 replica_sink1_2 vbn replica_sink1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM14 replica_sink1_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM15 det_rep vbn replica_sink2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM16 replica_sink2_1 vbn replica_sink2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM17 replica_sink2_2 vbn replica_sink2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
-XM18 replica_sink2_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the 1 uA reference, 4 in series
+XM7 det_rep vbn replica_sink_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM8 replica_sink_1 vbn replica_sink_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM9 replica_sink_2 vbn replica_sink_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
+XM10 replica_sink_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2 $ unit of the 1 uA reference, 4 in series, two strings
 
 * output filters
 XC1 det_sig vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.45 pF, pole above 5 MHz and about 1 V/us fall
@@ -37,23 +31,9 @@ XR1 vdd rf_bias vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.
 XR2 vdd rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, with the 6.25 nA DAC unit sets the 0.33 mV trim step at tt
 
 * rf_bias decoupling
-XM19 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM20 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM21 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM22 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM23 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM24 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM25 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM26 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
+XM11 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 m=8 mult=8 $ eight units of 0.7 pF, 5.3 pF in all, RF ground at 434 MHz
 
 * rep_gate decoupling
-XM27 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM28 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM29 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM30 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM31 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM32 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM33 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
-XM34 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 0.7 pF of 5.3, RF ground at 434 MHz
+XM12 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 m=8 mult=8 $ eight units of 0.7 pF, 5.3 pF in all, RF ground at 434 MHz
 
 .ends cw_detpair
