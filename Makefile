@@ -25,14 +25,15 @@ rx: install
 	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40
 	@grep -h "reads\|bit_errors\|trim_code\|gate_peak" build/signoff/coswake.sim.rx/spec/rx/*/command.log
 
-# once-off check of the rx step control against a maximum step of 1/40 carrier period
+# once-off check of the rx step control against maximum steps of 1/40 and 1/80 carrier period
 RX_RUN := build/signoff/coswake.sim.rx/spec/rx/tt_pin_dbm_-40.0
 STEP_ENV = SIGNOFF_HEADER=$(RX_RUN)/header.spice SIGNOFF_NETLIST=$(RX_RUN)/cells.spice \
 	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.rx/spice
 rx-step-check: rx
-	mkdir -p build/step/deck build/step/fixed
+	mkdir -p build/step/deck build/step/fixed build/step/fixed80
 	$(STEP_ENV) SIGNOFF_DIR=build/step/deck $(PYTHON) -m coswake.bench rx --stop 9u
 	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed $(PYTHON) -m coswake.bench rx --stop 9u --max-step 57.6p
+	$(STEP_ENV) SIGNOFF_DIR=build/step/fixed80 $(PYTHON) -m coswake.bench rx --stop 9u --max-step 28.8p
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install

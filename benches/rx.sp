@@ -14,8 +14,13 @@ rport source port 50
 
 * The detector rectifies each carrier cycle, and the default reltol lets the step
 * grow to a third of a period, which read the -40 dBm step 29% low against a run
-* with a maximum step of 1/40 period. reltol=1e-4 agrees with that run within 0.2%.
-.option reltol=1e-4
+* with a maximum step of 1/40 period. Over the first 9 us at tt and -40 dBm (make
+* rx-step-check, 86-device schematic) reltol=6e-5 reads the mean detector step of
+* the first bit 2.6% above a run with a maximum step of 1/80 period (5.794 against
+* 5.647 mV), its largest change 2.0% above (10.10 against 9.90 mV), and the dout
+* edges within 2.4 ns. reltol=1e-4 read the mean 3.6% above with 17% fewer points.
+* A maximum step of 1/160 period reads the mean 0.3% below the 1/80 run.
+.option reltol=6e-5
 
 * Plain run at the code given above. The sign-off bench (coswake.bench rx) first
 * trims at 27 C and 1.8 V and then runs this transient at the corner.

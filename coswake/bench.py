@@ -33,6 +33,13 @@ RX_STOP = "37u"
 FIXED_STEP = "57.6p"
 BIT_PERIOD = 4e-6
 SEGMENT_START = 1e-6
+CARRIER = 433.92e6
+# the mean detector step of the short record: the first bit (carrier on from 1.02 to
+# 5 us) over whole carrier periods from 2 us, after the 0.45 pF filter has settled,
+# less the idle level over the half microsecond before the first bit
+STEP_SETTLED = 2e-6
+STEP_END = 5e-6
+IDLE_WINDOW = (0.5e-6, 1e-6)
 
 # supply and temperature extremes for the held code
 HELD_CONDITIONS = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
@@ -147,6 +154,12 @@ def write_trace(path, t, envelope, detector, dout, step=20e-9):
                header="time,envelope,difference,dout", comments="")
 
 
+def step_windows():
+    """Carrier-on and idle windows (s) for the mean detector step of the short record."""
+    periods = int((STEP_END - STEP_SETTLED) * CARRIER)
+    return (STEP_END - periods / CARRIER, STEP_END), IDLE_WINDOW
+
+
 def run_rx(stop=RX_STOP, max_step=None):
     root, workdir, ng = start("rx.log")
     receiver = load(ng, root, workdir, "benches/rx.sp")
@@ -168,6 +181,11 @@ def run_rx(stop=RX_STOP, max_step=None):
     figure("gate_peak_v", float(np.max(ng.vector("v(rf_in)"))))
     write_trace(workdir / "rx_trace.csv", t, ng.vector("v(envelope)"), detector, dout)
     if stop != RX_STOP:
+        on, before = step_windows()
+        if t[-1] >= on[1]:
+            step = measure.mean_step(t, detector, on=on, before=before)
+            print(f"detector mean step {step * 1e3:.4f} mV over {on[0] * 1e6:.4f} to {on[1] * 1e6:.4f} us, "
+                  f"less {before[0] * 1e6:.2f} to {before[1] * 1e6:.2f} us", flush=True)
         crossings = t[1:][np.diff((dout > corner_vdd / 2).astype(int)) != 0]
         print("dout edges at " + " ".join(f"{edge * 1e6:.4f}" for edge in crossings) + " us", flush=True)
         print(f"timing: transient {time.monotonic() - trimmed:.1f} s, {len(t)} points", flush=True)

@@ -432,3 +432,40 @@ def supply_power(time, current, vdd, t_from=None):
             f"mean supply current is negative ({mean:g} A), pass the current flowing into the circuit (-i(vdd))"
         )
     return float(mean * vdd)
+
+
+# detector step
+
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop (s), trapezoidal, with both ends interpolated."""
+    time = _array("time", time, minimum=2)
+    values = _array("values", values, minimum=2)
+    _same_length(time=time, values=values)
+    _increasing("time", time)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not start < stop:
+        raise MeasurementError(f"window start {start:g} s is not before its stop {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
+                               f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside],
+                                    [np.interp(stop, time, values)]))
+    area = np.sum(np.diff(window_time) * (window_values[1:] + window_values[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def mean_step(time, values, on, before):
+    """Mean of values over the carrier-on window on = (start, stop), less its mean over the
+    no-carrier window before = (start, stop). Give the on window a whole number of carrier
+    periods, or enough of them that the part period left over does not matter."""
+    windows = {}
+    for name, window in (("on", on), ("before", before)):
+        try:
+            start, stop = window
+        except (TypeError, ValueError):
+            raise MeasurementError(f"the {name} window must be a (start, stop) pair, got {window!r}") from None
+        windows[name] = (start, stop)
+    return (window_mean(time, values, *windows["on"])
+            - window_mean(time, values, *windows["before"]))

@@ -40,3 +40,14 @@ def test_trace_holds_window_means_on_a_uniform_grid(tmp_path):
     assert np.allclose(data[:, 3], -data[:, 0] * 1e6)
     # the carrier averages out instead of aliasing
     assert np.all(np.abs(data[:, 2] - 2.0) < 0.2)
+
+
+def test_step_windows_hold_whole_periods_of_the_first_bit():
+    on, before = bench.step_windows()
+    # carrier on from 1.02 to 5 us, settled from 2 us
+    assert 2e-6 <= on[0] < on[1] <= 5e-6
+    periods = (on[1] - on[0]) * bench.CARRIER
+    assert abs(periods - round(periods)) < 1e-6
+    assert periods > 1000
+    # idle level before the first bit
+    assert before[1] <= bench.SEGMENT_START

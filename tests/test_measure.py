@@ -377,3 +377,58 @@ def test_supply_power_bad_time_fails():
         measure.supply_power([], [], 1.8)
     with pytest.raises(MeasurementError, match="time is not monotonic"):
         measure.supply_power([0.0, 2e-6, 1e-6], [8e-6, 8e-6, 8e-6], 1.8)
+
+
+# mean detector step
+
+def _rectified_bit(carrier=433.92e6, step=5.9e-3, ripple=4e-3):
+    # idle at 2 mV, then a carrier-on interval whose mean is known: a settled step plus a
+    # ripple at the carrier that averages to zero over whole periods
+    time = np.linspace(0.0, 6e-6, 600001)
+    on = (time >= 1.02e-6) & (time < 5e-6)
+    settled = step * (1 - np.exp(-(time - 1.02e-6) / 0.1e-6))
+    values = 2e-3 + np.where(on, settled + ripple * np.sin(2 * np.pi * carrier * time), 0.0)
+    return time, values
+
+
+def test_mean_step_known_answer():
+    time, values = _rectified_bit()
+    periods = 1300
+    on = (5e-6 - periods / 433.92e6, 5e-6)
+    step = measure.mean_step(time, values, on=on, before=(0.5e-6, 1e-6))
+    assert step == pytest.approx(5.9e-3, rel=1e-4)
+
+
+def test_mean_step_is_not_the_peak():
+    time, values = _rectified_bit()
+    step = measure.mean_step(time, values, on=(2e-6, 5e-6), before=(0.5e-6, 1e-6))
+    peak = values.max() - values[0]
+    assert peak == pytest.approx(9.9e-3, rel=1e-3)
+    assert step == pytest.approx(5.9e-3, rel=1e-3)
+
+
+def test_window_mean_interpolates_the_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    ramp = np.array([0.0, 1.0, 2.0])
+    assert measure.window_mean(time, ramp, 0.25, 1.75) == pytest.approx(1.0)
+
+
+def test_mean_step_bad_input_fails():
+    time, values = _rectified_bit()
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time, None, on=(2e-6, 5e-6), before=(0.5e-6, 1e-6))
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time, values[:-1], on=(2e-6, 5e-6), before=(0.5e-6, 1e-6))
+    with pytest.raises(MeasurementError):
+        # a window past the end of the record
+        measure.mean_step(time, values, on=(2e-6, 9e-6), before=(0.5e-6, 1e-6))
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time, values, on=(5e-6, 2e-6), before=(0.5e-6, 1e-6))
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time, values, on=2e-6, before=(0.5e-6, 1e-6))
+    garbled = values.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time, garbled, on=(2e-6, 5e-6), before=(0.5e-6, 1e-6))
+    with pytest.raises(MeasurementError):
+        measure.mean_step(time[::-1], values, on=(2e-6, 5e-6), before=(0.5e-6, 1e-6))
