@@ -88,3 +88,34 @@ against the planned 0.33 mV that leaves room for the 14% high res_high_po and th
 carry errors under the 0.6 mV limit. Rg is now 29 kohm (L = 62 um): the offset bench
 reads a mean step of 0.330 mV at tt (largest carry 0.338 mV) with a range of
 20.8 mV, about +-10.4 mV around the middle code.
+
+Mean detector step read 3.6% high by the rx deck
+------------------------------------------------
+
+The step-control check compared only the largest detector change, a peak of the
+carrier ripple. The mean of the detector difference over the first bit (whole
+carrier periods from 2 to 5 us, less its idle level) read 5.853 mV with the deck's
+reltol of 1e-4, against 5.703, 5.647 and 5.633 mV with a maximum step of 1/40, 1/80
+and 1/160 of a carrier period (tt, -40 dBm, first 9 us). The deck now runs at reltol
+6e-5, which reads 5.794 mV (2.6% above the 1/80 run) with 21% more points. The error
+falls steadily with reltol and trtol (their product sets the step), so tightening
+either costs the same. Gear is not steady: at reltol 2e-4 it read 1.1% high and at
+3e-4 3.1% low, so the deck stays trapezoidal.
+
+A long device is not a string of units
+--------------------------------------
+
+When the unit stacks were merged, one nfet_01v8 of W = 2 um and L = 16 um with m=2
+was tried for each detector sink in place of two strings of four W = 2 um, L = 4 um
+units. It falls in another model bin and conducts 31% more (590 against 451 nA at
+tt and a 1.2 V drain). The sinks stay four-device stacks, each with m=2 mult=2.
+
+One reference copy drifts with its drain voltage
+------------------------------------------------
+
+A single reference unit copying the 1 uA from vbn into a 55-unit PMOS diode gave the
+DAC unit current within 0.4% of the first cut's at 27 C and 1.8 V but 2.4% above at
+85 C and 1.98 V, because the copy's drain follows the PMOS diode's gate (0.77 to
+1.05 V), and it costs 1 uA of supply. Four units in series into a 37-unit diode hold
+the unit current within 0.3% at tt, ss and ff and 1.1% at -20 C and 1.62 V, for
+0.22 uA.
