@@ -17,17 +17,20 @@ UNIT_WIDTH = 1.0
 UNIT_LENGTH = 16.0
 UNIT_SERIES = 2
 # The reference: REFERENCE_SERIES units of the 1 uA reference diode (w=2 l=4) in
-# series copy it into a pmos diode of PMOS_DIODE_UNITS units, and one pmos unit
-# feeds the unit diode of DIODE_UNITS DAC units. Chosen against the first cut's
-# 48-device stack into a diode of three units (6.274 nA a unit at tt, 27 C, 1.8 V
-# and 6.272 nA at 85 C, 1.98 V, outputs at vdd - 6 mV): 4, 37 and 1 give 6.257 and
-# 6.272 nA, within 0.3% at tt, ss and ff, for 0.19 uA more supply current. One copy
-# unit needs 1 uA, and its drain voltage moves the ratio 2% from 27 C to 85 C.
-DIODE_UNITS = 1
+# series copy it into a pmos diode of PMOS_DIODE_UNITS units, and PMOS_OUTPUT_UNITS
+# pmos units feed the unit diode of DIODE_UNITS DAC units. Chosen against the first
+# cut's 48-device stack into a diode of three units (6.274 nA a unit at tt, 27 C,
+# 1.8 V and 6.272 nA at 85 C, 1.98 V, outputs at vdd - 6 mV): 4, 37, 3 and 3 give
+# 6.257 and 6.272 nA, within 0.3% at tt, ss and ff, for 0.2 uA more supply current.
+# One copy unit needs 1 uA, and its drain voltage moves the ratio 2% from 27 C to
+# 85 C. Three output and three diode units, like the first cut's diode, keep the
+# mirror and the diode from adding to the sample spread of the unit current.
+DIODE_UNITS = 3
 REFERENCE_WIDTH = 2.0
 REFERENCE_LENGTH = 4.0
 REFERENCE_SERIES = 4
 PMOS_DIODE_UNITS = 37
+PMOS_OUTPUT_UNITS = 3
 PMOS_WIDTH = 2.0
 PMOS_LENGTH = 10.0
 PMOS_SERIES = 2
@@ -80,8 +83,8 @@ def build():
     net.comment("reference")
     net.comment(f"{REFERENCE_SERIES} units of the 1 uA reference diode in series copy it at about 1/4.5 "
                 f"(0.22 uA) into a pmos")
-    net.comment(f"diode of {PMOS_DIODE_UNITS} units, and one pmos unit gives 1/{PMOS_DIODE_UNITS} of it "
-                f"to the unit diode.")
+    net.comment(f"diode of {PMOS_DIODE_UNITS} units, and {PMOS_OUTPUT_UNITS} pmos units give "
+                f"{PMOS_OUTPUT_UNITS}/{PMOS_DIODE_UNITS} of it to the unit diode.")
     net.comment("The ratio is set by m on unit devices (no bin is longer than 100 um, so the first cut's")
     net.comment("48 units in series can't become one device). It keeps the first cut's unit current")
     net.comment("within 0.3%, and the stack holds the copy's drain voltage off its ratio.")
@@ -95,7 +98,8 @@ def build():
     net.stack("mirror_gate", "mirror_gate", "vdd", "vdd", PFET, PMOS_WIDTH, PMOS_LENGTH, PMOS_SERIES,
               "mirror_in", f"diode, {PMOS_DIODE_UNITS} units for the ratio", PMOS_DIODE_UNITS)
     net.stack("unit_gate", "mirror_gate", "vdd", "vdd", PFET, PMOS_WIDTH, PMOS_LENGTH, PMOS_SERIES,
-              "mirror_out", "one unit, 40 um2 for 1.3% ratio sigma")
+              "mirror_out", f"{PMOS_OUTPUT_UNITS} units for the ratio, 40 um2 each for 1.3% sigma a unit",
+              PMOS_OUTPUT_UNITS)
     net.blank()
 
     net.comment(f"unit diode, {DIODE_UNITS} unit{'s' if DIODE_UNITS > 1 else ''}")
