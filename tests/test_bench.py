@@ -51,3 +51,14 @@ def test_window_means_remove_the_carrier():
     assert np.allclose(centres, np.arange(10) * 100e-9 + 50e-9)
     assert np.allclose(means[:5], 11.7e-3, atol=5e-5)
     assert np.allclose(means[5:], 12.1e-3, atol=5e-5)
+
+
+def test_step_windows_hold_whole_periods_of_the_first_bit():
+    on, before = bench.step_windows()
+    # carrier on from 1.02 to 5 us, settled from 2 us
+    assert 2e-6 <= on[0] < on[1] <= 5e-6
+    periods = (on[1] - on[0]) * bench.CARRIER
+    assert abs(periods - round(periods)) < 1e-6
+    assert periods > 1000
+    # idle level before the first bit
+    assert before[1] <= bench.SEGMENT_START
