@@ -28,10 +28,12 @@ XR2 gate_supply rep_gate vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, wi
 * arrives as a differential pulse (3.3 mV at the detectors for a 10 mV step).
 XR3 vdd supply_filter1 vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
 XR4 supply_filter1 gate_supply vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 29 kohm, the Rg segment. Two drop 24 mV with the DAC's 0.41 uA, three would drop 36 mV
-XM5 vss gate_supply vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=24 mult=24 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 24 units, 75 pF for 4.5 us with 58 kohm, so a 10 mV step reaches the detectors as 0.38 mV at tt
+XM5 vss gate_supply vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 m=12 mult=12 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ 12 fingers, 53 pF for 3.1 us with 58 kohm, so a 10 mV step reaches the detectors as 0.47 mV at tt. w=28 is the widest finger within LU.2 reach of its row taps
 
 * decoupling
-XM6 vss rf_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=8 mult=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 5.3 pF, RF ground at 434 MHz
-XM7 vss rep_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=8 mult=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ 5.3 pF, matches rf_bias so both gates settle alike
+* MIMs stacked over the filter fingers. A 51.315 um square is 5.3 pF at tt in the kit's
+* model (2.0 fF/um2 and 0.19 fF/um of edge, sides 0.025 um short).
+XC3 rf_bias vss sky130_fd_pr__cap_mim_m3_1 w=51.315 l=51.315 $ 5.3 pF, RF ground at 434 MHz
+XC4 rep_gate vss sky130_fd_pr__cap_mim_m3_1 w=51.315 l=51.315 $ 5.3 pF, matches rf_bias so both gates settle alike
 
 .ends cw_detpair
