@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the receiver was built, with its cause and the
-fix that stands in the design now. Figures are from the schematic.
+fix that stands in the design now. Figures are from the schematic unless the
+entry names an extracted run.
 
 Matching network short of the planned gain
 ------------------------------------------
@@ -99,11 +100,16 @@ raised dout 0.4 us after the step, with a second edge on the way back up
 10 pF block capacitor and the 0.3 pF pad through the inductors, so its Rg C is
 about 450 ns against 150 ns on rep_gate, and the two gates followed the step at
 different speeds. Both Rg now hang from one node, gate_supply, which is fed from
-vdd through two Rg segments (58 kohm) and held by 24 MOS capacitor units (75 pF),
-so a step reaches both gates through a 4.5 us pole. The same bench now reads
-+0.38 mV and no dout edge at tt, slow_cold and fast_hot. The DAC's 0.41 uA through
-the filter resistor lowers both gates by 24 mV and the detector level by 21 mV at
-tt. A third segment would have needed fewer units but drops 36 mV.
+vdd through two Rg segments (58 kohm). The node was first held by 24 MOS capacitor
+units of 20 x 20 um (75 pF), a 4.5 us pole, and the same bench read +0.38 mV and
+no dout edge at tt, slow_cold and fast_hot. It is now held by 12 fingers of
+W = 28 um and L = 20 um (53 pF), a 3.1 us pole, to cut the extracted device
+count (see below). With the extracted detector pair the bench reads an
+excursion of 0.47 mV at tt, 0.46 mV at slow_cold and 0.49 mV at fast_hot, with no
+dout edge (``signoff sim signoff/coswake.toml supply --samples 0`` at each corner).
+The DAC's 0.41 uA through the filter resistor lowers both gates by 24 mV and the
+detector level by 21 mV at tt. A third segment would have needed less capacitance
+but drops 36 mV.
 
 Dummy sinks left in the LVS netlist
 -----------------------------------
@@ -156,3 +162,41 @@ DAC unit current within 0.4% of the first cut's at 27 C and 1.8 V but 2.4% above
 1.05 V), and it costs 1 uA of supply. Four units in series into a 37-unit diode hold
 the unit current within 0.3% at tt, ss and ff and 1.1% at -20 C and 1.62 V, for
 0.22 uA.
+
+Extracted fingers more than doubled the rx run time
+---------------------------------------------------
+
+The receiver benches simulate cw_detpair from its extracted layout, where every
+drawn finger is one MOSFET instance. The schematic has 7 MOSFET instances and the
+first drawing extracted 104. The rf_bias and rep_gate decoupling was 64 fingers of
+W = 10 um and L = 2 um, the supply filter 24 units, the followers 8 fingers of
+W = 15 um with 2 dummies, and the sinks 4 devices with 2 dummies. One rx run at tt
+and -40 dBm took 301 s on that extraction, where the present schematic takes 125 s
+(``--schematic``, trim 6.9 s and transient 117.2 s), and the rx bench's 40 runs
+set the length of the sign-off run.
+
+The decoupling is now one MIM capacitor on each gate, which extracts as a single
+capacitor. A 51.315 um square gives 5.3 pF at tt in the kit's model, and both
+squares are stacked over the filter fingers on met3 and met4, so they cost no area.
+Their bottom plate is vss. The filter is 12 fingers of W = 28 um, which keeps the
+middle of each finger within Magic's LU.2 reach of the row taps (28.3 um fails),
+and each follower is two fingers of W = 30 um. The follower row reads dummy, A, B B, A, dummy in three
+diffusions, because an A finger and a B finger cannot share a strip while the
+dummies sit on vdd. The extraction now holds 24 MOSFETs.
+
+An AC run of the kit's models at tt and 1.776 V gives 5.30 pF for each MIM against
+5.12 pF for the MOS capacitor it replaces, and 52.8 pF for the filter against
+75.4 pF. The rx and supply figures below are from ``signoff sim`` at tt with the
+extracted detector pair and gain1, before and after the change.
+
+=====================================  ==========================  ==========================
+figure                                 104 MOSFETs                 24 MOSFETs
+=====================================  ==========================  ==========================
+rx at -40 dBm, bit errors              0                           0
+rx run time (trim, transient, points)  301 s (17.1 s, 280.9 s,     172 s (9.3 s, 159.9 s,
+                                       202k)                       202k)
+rx detector swing                      10.37 mV                    10.29 mV
+supply excursion, dout edges           0.38 mV, 0                  0.47 mV, 0
+cw_detpair step row (extracted)        3.19 mV                     3.24 mV
+cw_detpair area                        18,032 um2                  12,730 um2
+=====================================  ==========================  ==========================
