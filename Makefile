@@ -22,7 +22,7 @@ test: install
 	$(PYTHON) -m pytest -q tests
 
 # the receiver at typical from -40 dBm, printing the segment it received
-rx: install
+rx: install gds
 	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40
 	@grep -h "reads\|bit_errors\|trim_code\|gate_peak" build/signoff/coswake.sim.rx/spec/rx/*/command.log
 
@@ -40,7 +40,7 @@ rx-step-check: rx
 SUPPLY_RUN := build/signoff/coswake.sim.supply/spec/supply/tt
 SUPPLY_ENV = SIGNOFF_HEADER=$(SUPPLY_RUN)/header.spice SIGNOFF_NETLIST=$(SUPPLY_RUN)/cells.spice \
 	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.supply/spice
-supply-carrier: install
+supply-carrier: install gds
 	signoff sim $(CONFIG) supply --corner tt --samples 0
 	mkdir -p build/supply-carrier
 	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
@@ -52,17 +52,17 @@ gain1-tail:
 	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^point" $(TAIL_RUNS)/$$corner/run.log; done
 
 # each block's shortest bench once at every crossing corner, printed as one table
-crossings:
+crossings: install gds
 	$(PYTHON) -m coswake.crossings crossings/coswake.toml
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
 plots: install
 	test -f $(RX_RUN)/rx_trace.csv || $(MAKE) rx
 	$(PYTHON) -m coswake.plots $(RX_RUN)/rx_trace.csv doc/rx_segment.png \
-		--title "rx bench on the schematic, run $(notdir $(RX_RUN))"
+		--title "rx bench with the extracted core, run $(notdir $(RX_RUN))"
 
 # drawn core cells into build/gds
-gds:
+gds: install
 	$(PYTHON) layout/core.py build/gds
 
 # both drawn cells side by side as doc/layout.png

@@ -119,3 +119,80 @@ covers it).
      - The rx transient is ``tran 10n 37u`` with no TMAX, accuracy from the
        truncation error control, compared once with the fixed-step run (R8).
      - ``make rx-step-check``; the measured time of one rx run
+
+The first cut was then read as at a design review, with short runs at single
+corners, together with the plan for the drawn core, the CI budget and the planted
+faults. Seven more findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At baseband the signal gate carries the board's 10 pF block capacitor and
+       the pad through the inductors, and rep_gate does not, so the two Rg C time
+       constants were about 450 and 150 ns. At tt, code 38 and no carrier, a
+       -10 mV supply step with a 10 ns edge raised det_sig minus det_rep by
+       3.3 mV and dout rose at 0.91 us, a false wake-up.
+     - breaks a row
+     - Both Rg are fed from one on-chip node, gate_supply, filtered from vdd by Rf
+       and a MOS capacitor with a time constant far longer than either gate's. A
+       supply step then reaches both gates alike, whatever the board hangs on
+       rf_bias.
+     - supply bench, ``supply_edges`` at every corner (step and ripple at 10 kHz,
+       100 kHz and 1 MHz)
+   * - R14
+     - The CMRR bench drove rf_in and rep_gate from ideal sources, bypassing Rg,
+       the DAC, the decoupling and the matching network, so the path of R13 was
+       never measured.
+     - breaks a row
+     - The common mode is driven through the real gate-bias networks and the
+       board network, and the two-drive solve stays.
+     - cmrr bench, ``cmrr_dc`` and ``cmrr_1mhz``
+   * - R15
+     - The CMRR deck read gain1's device parameters (gm, id, gds), which an
+       extracted netlist renumbers, so every run would fail once gain1 is drawn.
+     - blocks a measurement
+     - The deck reads only nets. gain1's RSS and gm over the common-mode range
+       moved to a schematic-only target.
+     - cmrr rows on the extracted core; ``make gain1-tail``
+   * - R16
+     - With 285 MOSFETs, 211 of them in the DAC, one rx run took about 5 minutes
+       and the whole CI run 371 CPU-minutes, beyond what a 2-core machine ends in
+       two hours.
+     - breaks the CI budget
+     - Each DAC bit is one instance of each unit device with m and mult of 2^k,
+       the 48-device reference stack became a mirror whose ratio is set by m,
+       and groups of units were merged (285 to 86 MOSFETs on the schematic).
+       The drawn detector pair has MIM decoupling over its filter and wide
+       fingers, so its extraction adds 24 MOSFETs, not 104.
+     - the measured time of one rx run and of the whole CI run (README)
+   * - R17
+     - A DAC bit drawn as one wide device falls in another model bin than the
+       unit, and an nf-fingered one gets another corner shift of vth, so every
+       major carry moves.
+     - breaks a row
+     - A bit is the unit device with m = mult = 2^k, so its current is exactly
+       2^k units at every corner and its one mismatch draw has the sigma of 2^k
+       units.
+     - offset bench, ``trim_lsb``; carry steps at tt compared with the first cut
+   * - R18
+     - A netlist fault in a drawn cell never reaches the simulation, which reads
+       the extracted layout, so it either passes or breaks LVS, which is a crash
+       and not a catch.
+     - blocks a measurement
+     - Netlist faults go in undrawn cells and aim at a cmrr row. A slip in a
+       drawn cell goes in the layout script.
+     - the ``[[fault]]`` entries in ``signoff/``
+   * - R19
+     - The hysteresis is about 0.45 mV wide at the detector output, so a slip in
+       its ratio can't fail the model's pattern row.
+     - blocks a measurement
+     - The model's fault is sized from the decision arithmetic at every corner,
+       for example a gain2 load at a tenth of its length.
+     - the model's fault, with the envelope model (pending)

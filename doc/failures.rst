@@ -137,11 +137,13 @@ The step-control check compared only the largest detector change, a peak of the
 carrier ripple. The mean of the detector difference over the first bit (whole
 carrier periods from 2 to 5 us, less its idle level) read 5.853 mV with the deck's
 reltol of 1e-4, against 5.703, 5.647 and 5.633 mV with a maximum step of 1/40, 1/80
-and 1/160 of a carrier period (tt, -40 dBm, first 9 us). The deck now runs at reltol
-6e-5, which reads 5.794 mV (2.6% above the 1/80 run) with 21% more points. The error
-falls steadily with reltol and trtol (their product sets the step), so tightening
-either costs the same. Gear is not steady: at reltol 2e-4 it read 1.1% high and at
-3e-4 3.1% low, so the deck stays trapezoidal.
+and 1/160 of a carrier period (tt, -40 dBm, first 9 us), so the deck reads the mean
+2.6% above the 1/40 run and 3.6% above the converged one. At reltol 6e-5 it reads
+5.794 mV (2.6% above the 1/80 run), but one rx run on the extracted core then takes
+172 s against the 150 s budget, so the deck stays at 1e-4 and the bias is stated
+beside it. The error falls steadily with reltol and trtol (their product sets the
+step), so tightening either costs the same. Gear is not steady: at reltol 2e-4 it
+read 1.1% high and at 3e-4 3.1% low, so the deck stays trapezoidal.
 
 A long device is not a string of units
 --------------------------------------
