@@ -15,7 +15,8 @@ BENCHES = [
     ("power", "bias"),
     ("supply", "detector pair and the whole chain"),
 ]
-CROSSINGS = ["slow_cold_typical", "fast_hot_low_supply", "slow_low_passives", "fast_high_passives"]
+CROSSINGS = ["slow_cold_typical", "fast_hot_low_supply", "slow_low_passives", "fast_high_passives",
+             "slow_hot_high_supply"]
 
 _SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<rest>.*)$")
 _FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:,|$)")
