@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/cw_trimdac.sp, the 6-bit binary current-steering trim DAC.
-
-Every group of equal units is one instance of the kit device per device of the
-unit's series stack, with m = N and the kit's mult = N (design review R16, R17):
-ngspice multiplies the current and capacitances exactly and the kit scales the
-mismatch sigma by 1/sqrt(l w mult), so the group keeps the unit's model bin and
-corner shift and its one draw has the sigma of N independent units. A wider or
-nf-fingered device is not N units (8 fingers of the 1 x 16 um unit conduct 18%
-more than 8 units at tt).
-"""
+"""Write cells/cw_trimdac.sp, the 6-bit binary current-steering trim DAC."""
 
 import pathlib
 
@@ -36,6 +27,10 @@ PMOS_LENGTH = 10.0
 PMOS_SERIES = 2
 SWITCH_WIDTH = 0.42
 
+# A group of N equal units is one kit device per device of the unit's stack with
+# m = mult = N, which is exactly N units in current, capacitance and mismatch
+# sigma. A wider or nf-fingered device is not: it bins by its total width, and 8
+# fingers of the 1 x 16 um unit conduct 18% more than 8 units at tt.
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
