@@ -36,8 +36,6 @@ xgain2 vdd vss g1p g1n g2p g2n vbn vbnc cw_gain2
 cwire_rf_in rf_in vss 10f
 cwire_rf_bias rf_bias vss 15f
 cwire_rep_gate rep_gate vss 15f
-cwire_det_sig det_sig vss 8f
-cwire_det_rep det_rep vss 8f
 cwire_g1p g1p vss 6f
 cwire_g1n g1n vss 6f
 cwire_g2p g2p vss 6f

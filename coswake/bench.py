@@ -130,6 +130,14 @@ class Receiver:
         result = trim.search(point, target=TARGET, bits=6, rising=True)
         return result, points
 
+    def trim_at_corner(self):
+        """Trim search, then the corner's own supply and temperature with the chosen code held."""
+        corner_vdd, corner_temp = self.vdd, self.temp
+        result, points = self.trim()
+        figure("trim_code", result.code)
+        self.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
+        return result, points
+
 
 def start(log_name):
     """ngspice loaded with the bench deck at the corner that signoff set."""
@@ -180,15 +188,13 @@ def step_windows():
 def run_rx(stop=RX_STOP, max_step=None):
     root, workdir, ng = start("rx.log")
     receiver = load(ng, root, workdir, "benches/rx.sp")
-    corner_vdd, corner_temp = receiver.vdd, receiver.temp
+    corner_vdd = receiver.vdd
 
     began = time.monotonic()
-    result, points = receiver.trim()
-    figure("trim_code", result.code)
+    result, _ = receiver.trim_at_corner()
     figure("trimmed_mv", (result.point - TARGET) * 1e3)
     trimmed = time.monotonic()
 
-    receiver.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
     # No maximum step in normal runs: truncation error control sets the step.
     ng.command(f"tran 10n {stop}" + (f" 0 {max_step}" if max_step else ""))
     t = ng.vector("time")
@@ -280,12 +286,10 @@ def supply_transient(receiver, stop, step, start, carrier):
 def run_supply(pin_dbm=None):
     root, workdir, ng = start("supply.log")
     receiver = load(ng, root, workdir, "benches/supply.sp")
-    corner_vdd, corner_temp = receiver.vdd, receiver.temp
+    corner_vdd = receiver.vdd
 
     began = time.monotonic()
-    result, _ = receiver.trim()
-    figure("trim_code", result.code)
-    receiver.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
+    receiver.trim_at_corner()
     trimmed = time.monotonic()
 
     # step down, hold, step back up

@@ -202,3 +202,13 @@ supply excursion, dout edges           0.38 mV, 0                  0.47 mV, 0
 cw_detpair step row (extracted)        3.19 mV                     3.24 mV
 cw_detpair area                        18,032 um2                  12,730 um2
 =====================================  ==========================  ==========================
+
+Stale wire loads in the cmrr netlist
+------------------------------------
+
+The cmrr bench places the cells one by one (``benches/detector_supply.sp``) so that
+the detector pair can have a supply of its own. When the drawn core took over the
+wiring of det_sig and det_rep, their 8 fF estimates were removed from the top level
+but stayed in this copy, so the cmrr rows counted that wiring twice. The copy now
+matches the top level, and ``tests/test_decks.py`` fails whenever an instance or
+wire load of the two differs, apart from the detector pair's supply pin.

@@ -3,7 +3,8 @@
 coswake is an always-on 433.92 MHz OOK wake-up receiver for a battery-powered
 sensor chip, built at transistor level on SKY130 (sky130_fd_pr devices,
 res_high_po loads) and simulated in ngspice. It draws 12.9 uW at the typical
-corner, including its 1 uA bias current. A 16-bit wake pattern is planned from
+corner, including its 1 uA bias current (power bench of the CI run, extracted
+core). A 16-bit wake pattern is planned from
 -36 to -10 dBm at every corner and from -40 dBm at typical. The first 8 bits of
 the pattern are received on transistors now, with the detector pair and the first
 gain stage drawn in layout and simulated from their extracted netlists.
@@ -151,12 +152,13 @@ first-cut schematic. The table is in `doc/crossings.rst`.
 
 `layout/core.py` draws both cells with gdstk into `build/gds/` (`make gds`), and
 `make layout-plot` draws the picture above from the GDS. The GDS is never
-committed.
+committed. The figures in the table are from the two cell configurations of the
+CI run, extracted layout.
 
 | cell | size | DRC (Magic full rules, KLayout deck) | LVS | extracted wiring | row on the cell alone |
 |---|---|---|---|---|---|
 | cw_detpair | 12,730 um2 | 0 and 0 | match | 823 fF | detector step at a 30 mV gate amplitude, at least 2 mV: 3.24 mV at fast_hot, the lowest corner |
-| cw_gain1 | 59.2 x 51.8 um | 0 and 0 | match | 49.7 fF | DC gain at least 5: 6.04 at fast_hot, the lowest corner |
+| cw_gain1 | 3,094 um2 | 0 and 0 | match | 49.7 fF | DC gain at least 5: 6.04 at fast_hot, the lowest corner |
 
 The detector followers (two w = 30 um fingers each) and their sinks are laid out
 as ABBA arrays with a dummy at each end, the two Rg are interdigitated with end
@@ -165,7 +167,8 @@ decoupling of rf_bias and rep_gate is two equal MIM capacitors stacked over the
 supply filter's MOS capacitor. gain1's input pair is a cross-coupled
 common-centroid quad with dummies, its two folded loads are interdigitated, and a
 short strap joins the pair's common source to the cascode drain. The tail node
-carries 14.7 fF of wiring, and the gain1_alone bench reads 0.30 pF in all on it at
+carries 14.7 fF of wiring in the CI run's extracted netlist, and the gain1_alone
+bench of the same run reads 0.30 pF in all on it at
 tt (0.26 pF at slow_cold, 0.31 pF at fast_hot), far below the 0.85 pF that
 cmrr_1mhz allows. Both cells have a p-tap ring on vss and every port labelled on
 metal, and gain1's inputs sit at the heights of the detector outputs so that the
@@ -199,11 +202,15 @@ the CI budget allows, so the deck stays at 1e-4.
 | pin | kind | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | analog input | 1 uA drawn from vdd by the board. The pin sits at about 1.02 V. |
+| ibias | analog input | 1 uA drawn from vdd by the board. The pin sits at 1.015 V. |
 | rf_in | RF input | signal detector gate, returned to rf_bias by the board's choke |
-| rf_bias | analog output | DC return for the matching network, about 30 mV below vdd (24 mV across Rf and about 6 mV across Rg at code 32), decoupled on chip by a 5.3 pF MIM capacitor |
+| rf_bias | analog output | DC return for the matching network, 29.8 mV below vdd at code 32 (23.8 mV across Rf, the rest across Rg), decoupled on chip by a 5.3 pF MIM capacitor |
 | trim0 to trim5 | digital input | static trim code, trim5 is the MSB. A higher code raises the decision point, and code 32 gives no correction. |
 | dout | digital output | received data, high while the carrier is on |
+
+The pin voltages are the operating point of the power bench at tt with code 32
+(extracted core, the CI run's `power/tt/run.sp` with an `op` in place of its
+transient). The detector outputs then sit at 1.2445 V.
 
 ### Board network
 
@@ -219,8 +226,10 @@ pins (`benches/board.sp`).
 | bias current | 1 uA | vdd into ibias |
 | dout load | one sky130_fd_sc_hd__inv_1 | dout |
 
-The network gives about 21 dB of passive gain at 433.92 MHz. The board's block
-capacitor and pad set only the signal gate's own settling (about 450 ns), which
+The network gives 21.2 dB of passive gain at 433.92 MHz (an AC run of the fixture
+with the first cut's detector gate, schematic). The board's block capacitor and
+pad set only the signal gate's own settling (about 450 ns, worked out in the
+design review, finding R13), which
 the 3.1 us filter keeps out of the difference. The figures were run with this
 network only.
 
@@ -233,13 +242,14 @@ a passive RC, so no block is self-biased and there is no start-up state to show.
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/gain2_drain_gate_swapped.patch` | gain2's XM2 with its drain and gate nets swapped, so it draws current from g1n and starves gain1's device on that side | cmrr_dc, every corner and sample (checked by hand: 0.05 to 10.2 dB against at least 84 dB clean) |
+| `tests/faults/gain2_drain_gate_swapped.patch` | gain2's XM2 with its drain and gate nets swapped, so it draws current from g1n and starves gain1's device on that side | cmrr_dc, every corner and sample (checked by hand on a patched copy, schematic: 0.05 to 10.2 dB against at least 84 dB clean) |
 | `tests/faults/gain1_crossed_drains.patch` | two entries of gain1's strip net list swapped in `layout/core.py`, so two of the pair's fingers drain into the wrong output | lvs of cw_gain1 |
 
 A netlist fault in cw_bias's cascode string was tried first. No slip there failed a
 cmrr row, because the input pair's own drain-conductance mismatch limits the DC
 figure too (the string's top segment landing on vbn took RSS from 359 to 14 Mohm
-and left 74 dB in the worst of 5 samples at slow_cold).
+and left 74 dB in the worst of 5 samples at slow_cold, cmrr bench on a patched
+copy of the schematic).
 
 ## Using it
 
