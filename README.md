@@ -187,7 +187,7 @@ so the simulated receiver holds 106.
 | figure | value |
 |---|---|
 | one rx run alone, tt, -40 dBm, trim and transient | 149 s wall, 150 s CPU (`farm-bench -n 1 -- signoff sim signoff/coswake.toml rx --corner tt --samples 0 --at pin_dbm=-40`) |
-| whole `.ci/run` on 8 cores | 25.5 minutes wall, 186 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME) |
+| whole `.ci/run` on 8 cores | 25.8 minutes wall, 188 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME) |
 
 The rx transient has no maximum step and runs at reltol 1e-4. Over the first 9 us
 at tt and -40 dBm (`make rx-step-check`) it reads the largest detector change 2.0%
