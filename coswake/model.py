@@ -311,8 +311,9 @@ def noise_record(parameters, count, streams, step, seed):
     density = np.zeros_like(frequency)
     density[band] = np.exp(np.interp(np.log(frequency[band]), np.log(parameters.noise_frequency),
                                      np.log(parameters.noise_density)))
-    # a bin of power S df splits evenly between the real and imaginary parts
-    scale = density * np.sqrt(spacing / 2) * length
+    # irfft doubles each bin, so a bin of power S df takes a standard deviation of
+    # sqrt(S df) / 2 in its real and imaginary parts
+    scale = density * np.sqrt(spacing) / 2 * length
     spectrum = scale * (rng.standard_normal((streams, frequency.size))
                         + 1j * rng.standard_normal((streams, frequency.size)))
     return np.fft.irfft(spectrum, n=length, axis=1)[:, :count]

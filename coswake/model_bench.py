@@ -198,6 +198,7 @@ def receiver_runs(ng, root, workdir):
         "gain2": {"input_v": list(second_in), "output_v": list(second_out), "pole_hz": second_pole},
         "comparator": {"rise_v": trip_rise, "fall_v": trip_fall},
         "noise": {"frequency_hz": list(noise_frequency), "density_v": list(density)},
+        "transistor_steps_v": {str(level): step for level, step in steps.items()},
     }
     return record, steps
 

@@ -1,0 +1,200 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from coswake import model, model_bench
+
+
+def record(trip=0.05, decision=2e-3, density=1e-12, law=5.0, passive_gain=10.0):
+    """Square-law detector (step = law * A^2), gains of 10 and 5, no poles, given trips."""
+    amplitude = [0.01, 0.1, 1.0]
+    return {
+        "corner": "tt",
+        "vdd": 1.8,
+        "passive_gain": passive_gain,
+        "idle_v": 0.0,
+        "decision_point_v": decision,
+        "detector": {
+            "amplitude_v": amplitude,
+            "step_v": [law * a * a for a in amplitude],
+            "rise_s": [50e-9] * 3,
+            "fall_s": [50e-9] * 3,
+        },
+        "gain1": {"input_v": [-1.0, 1.0], "output_v": [-10.0, 10.0], "pole_hz": 1e10},
+        "gain2": {"input_v": [-100.0, 100.0], "output_v": [-500.0, 500.0], "pole_hz": 1e10},
+        "comparator": {"rise_v": trip, "fall_v": -trip},
+        "noise": {"frequency_hz": [1e3, 1e6], "density_v": [density, density]},
+    }
+
+
+def test_port_emf_and_gate_amplitude():
+    # 0 dBm into 50 ohm is 0.316 V peak, and the open-circuit source is twice that
+    assert model.port_emf(0) == pytest.approx(0.6325, rel=1e-4)
+    assert model.port_emf(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert model.gate_amplitude(-40, 10.0) == pytest.approx(63.246e-3, rel=1e-4)
+
+
+def test_square_law_detector_through_points_and_below():
+    parameters = model.parameters_from(record())
+    law = parameters.detector.law
+    assert law(0.1) == pytest.approx(0.05, rel=1e-9)
+    assert law(0.3) == pytest.approx(5 * 0.09, rel=1e-6)
+    # below the smallest run it goes on as a square law
+    assert law(0.001) == pytest.approx(5e-6, rel=1e-9)
+    assert law(0.0) == 0.0
+
+
+def test_law_is_monotone_between_uneven_points():
+    detector = model.Detector(amplitude=(0.01, 0.033, 0.11, 0.36, 1.2),
+                              step=(0.46e-3, 4.8e-3, 40.5e-3, 175e-3, 470e-3),
+                              rise=(57e-9,) * 5, fall=(50e-9,) * 5)
+    grid = np.geomspace(0.01, 1.2, 400)
+    steps = detector.law(grid)
+    assert np.all(np.diff(steps) > 0)
+    assert detector.law(0.11) == pytest.approx(40.5e-3, rel=1e-9)
+
+
+def test_trips_referred_through_the_chain_and_moved_to_the_decision_point():
+    parameters = model.parameters_from(record(trip=0.05, decision=2e-3))
+    trips = model.trips(parameters)
+    # +-50 mV at gain2's output over a gain of 50 is +-1 mV, centred on 2 mV
+    assert trips.rise == pytest.approx(3e-3, abs=2e-6)
+    assert trips.fall == pytest.approx(1e-3, abs=2e-6)
+    assert trips.width == pytest.approx(2e-3, abs=4e-6)
+    assert trips.correction == pytest.approx(2e-3, abs=2e-6)
+
+
+def test_burst_step_settles_to_the_law():
+    parameters = model.parameters_from(record())
+    # -40 dBm: 63.2 mV at the gate, 5 * A^2 = 20 mV
+    assert model.burst_step(parameters, -40) == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_pattern_received_above_the_trip_and_lost_below_it():
+    parameters = model.parameters_from(record())
+    results = model.pattern_errors(parameters, [-40.0, -50.0], seed=3)
+    assert results[-40.0].errors == 0
+    assert "".join(map(str, results[-40.0].reads)) == model.PATTERN
+    # -50 dBm gives a 2 mV step, below the 3 mV rising trip: every one of the 8 ones is lost
+    assert results[-50.0].wrong_reads == 8
+    assert results[-50.0].errors == 8
+
+
+def test_falling_trip_below_idle_holds_dout_high():
+    # +-5 mV at the detector output around 2 mV puts the falling trip 3 mV below idle
+    parameters = model.parameters_from(record(trip=0.25, decision=2e-3))
+    result = model.pattern_errors(parameters, [-40.0], seed=1)[-40.0]
+    assert result.reads == (1,) * 16
+    assert result.wrong_reads == 8
+    assert result.errors == 8
+
+
+def test_noise_record_has_the_density_of_its_band():
+    parameters = model.parameters_from(record(density=100e-9))
+    noise = model.noise_record(parameters, 1 << 16, 4, 5e-9, seed=7)
+    expected = 100e-9 * math.sqrt(1e6 - 1e3)
+    assert np.std(noise) == pytest.approx(expected, rel=0.05)
+    again = model.noise_record(parameters, 1 << 16, 4, 5e-9, seed=7)
+    assert np.array_equal(noise, again)
+
+
+def test_error_rate_bound_with_no_errors():
+    parameters = model.parameters_from(record())
+    errors, total, rate, bound = model.error_rate(parameters, -40, bits_per_stream=20, streams=10, seed=2)
+    assert (errors, total, rate) == (0, 200, 0.0)
+    assert bound == pytest.approx(3 / 200)
+
+
+def test_error_rate_counts_lost_bits():
+    parameters = model.parameters_from(record())
+    errors, total, rate, bound = model.error_rate(parameters, -50, bits_per_stream=20, streams=10, seed=2)
+    # every one is lost, and the count of ones is what the seeded generator sent
+    sent = np.random.default_rng(2).integers(0, 2, size=(10, 20))
+    assert errors == int(sent.sum())
+    assert rate == pytest.approx(errors / 200)
+    assert bound == rate
+
+
+def test_agreement_picks_the_worst_level_in_either_order():
+    model_steps = {-40: 1.0, -10: 2.0}
+    transistor_steps = {-40: 1.0 / 10 ** (3 / 20), -10: 2.0 / 10 ** (-1 / 20)}
+    assert model.agreement(model_steps, transistor_steps) == (-40, pytest.approx(3.0))
+    reordered_model = {-10: 2.0, -40: 1.0}
+    reordered_transistors = {-10: transistor_steps[-10], -40: transistor_steps[-40]}
+    assert model.agreement(reordered_model, reordered_transistors) == (-40, pytest.approx(3.0))
+    flipped = {-40: transistor_steps[-40] * 10 ** (0.5 / 20), -10: 2.0 * 10 ** (2 / 20)}
+    level, worst = model.agreement(flipped, {-40: transistor_steps[-40], -10: 2.0})
+    assert level == -10 and worst == pytest.approx(2.0)
+
+
+def test_agreement_rejects_unmatched_levels_and_non_positive_steps():
+    with pytest.raises(model.ParameterError):
+        model.agreement({-40: 1.0}, {-30: 1.0})
+    with pytest.raises(model.ParameterError):
+        model.agreement({-40: 0.0}, {-40: 1.0})
+
+
+def test_levels_every_two_db():
+    assert model.levels_dbm(-36, -10) == [float(level) for level in range(-36, -9, 2)]
+    assert len(model.levels_dbm(-40, -10)) == 16
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.load(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "passive_gain": ')
+    with pytest.raises(model.ParameterError):
+        model.load(garbled)
+    for damage in ("no noise", "nan gain", "unsorted law", "equal trips", "short table"):
+        data = record()
+        if damage == "no noise":
+            del data["noise"]
+        elif damage == "nan gain":
+            data["passive_gain"] = float("nan")
+        elif damage == "unsorted law":
+            data["detector"]["amplitude_v"] = [0.1, 0.01, 1.0]
+        elif damage == "equal trips":
+            data["comparator"]["fall_v"] = data["comparator"]["rise_v"]
+        else:
+            data["gain2"]["output_v"] = [1.0]
+        path = tmp_path / "damaged.json"
+        path.write_text(json.dumps(data, allow_nan=True))
+        with pytest.raises(model.ParameterError):
+            model.load(path)
+
+
+def test_record_read_back(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(record()))
+    parameters = model.load(path)
+    assert parameters.passive_gain == 10.0
+    assert parameters.gain1.small_signal_gain(0.0) == pytest.approx(10.0)
+
+
+def test_pole_of_a_single_pole_response():
+    frequency = np.logspace(3, 9, 61)
+    response = 7.0 / (1 + 1j * frequency / 3.3e6)
+    assert model_bench.pole(frequency, response) == pytest.approx(3.3e6, rel=0.02)
+    # a flat response has no pole in the sweep, and gets its top frequency
+    assert model_bench.pole(frequency, np.ones_like(frequency)) == 1e9
+
+
+def test_transfer_table_keeps_rising_inputs_only():
+    inputs = np.array([0.0, 1.0, 2.0, 1.5, 3.0, 3.0])
+    outputs = np.array([0.0, 10.0, 20.0, 15.0, 30.0, 31.0])
+    kept_in, kept_out = model_bench.increasing_part(inputs, outputs)
+    assert list(kept_in) == [0.0, 1.0, 2.0, 3.0]
+    assert list(kept_out) == [0.0, 10.0, 20.0, 30.0]
+
+
+def test_crossing_time_in_both_directions():
+    t = np.linspace(0, 1e-6, 1001)
+    rising = 1 - np.exp(-t / 100e-9)
+    assert model_bench.crossing_time(t, rising, 1 - math.exp(-1), 0.0, rising=True) == pytest.approx(100e-9, rel=1e-3)
+    falling = np.exp(-t / 200e-9)
+    assert model_bench.crossing_time(t, falling, math.exp(-1), 0.0, rising=False) == pytest.approx(200e-9, rel=1e-3)
+    with pytest.raises(Exception):
+        model_bench.crossing_time(t, falling, 2.0, 0.0, rising=True)
