@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots gds layout-plot check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots datasheet supply-current gds layout-plot check signoff clean
 
 all: install
 
@@ -60,6 +60,18 @@ plots: install
 	test -f $(RX_RUN)/rx_trace.csv || $(MAKE) rx
 	$(PYTHON) -m coswake.plots $(RX_RUN)/rx_trace.csv doc/rx_segment.png \
 		--title "rx bench with the extracted core, run $(notdir $(RX_RUN))"
+
+# datasheet table and plots in doc/ from a sign-off run folder
+SIGNOFF_RUN ?= build/signoff/coswake
+datasheet: install
+	$(PYTHON) -m coswake.datasheet $(SIGNOFF_RUN) doc
+
+# idle supply current at -20, 27 and 85 C at each corner's own supply, nominal devices
+SUPPLY_SWEEP := build/signoff/supply-current
+supply-current: install gds
+	signoff sim $(CONFIG) power --corner tt,slow_cold,fast_hot --samples 0 --at temp=-20,27,85 -j 2 \
+		--out $(SUPPLY_SWEEP)
+	$(PYTHON) -m coswake.datasheet --supply $(SUPPLY_SWEEP) doc
 
 # drawn core cells into build/gds
 gds: install

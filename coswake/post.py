@@ -3,7 +3,9 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -11,6 +13,12 @@ from coswake import measure
 
 CMRR_POINTS = 5
 NOISE_BAND = (1e3, 300e3)
+
+# one common-mode point as cmrr prints it
+_CMRR_LINE = re.compile(
+    r"^point (?P<index>\d+): detector level (?P<level>\S+) V, "
+    r"dc ADM \S+ ACM-DM \S+ CMRR (?P<dc>\S+) dB, "
+    r"1mhz ADM \S+ ACM-DM \S+ CMRR (?P<mhz>\S+) dB$")
 
 
 def read_table(path):
@@ -79,7 +87,41 @@ def cmrr(folder):
     print(f"cmrr_1mhz_db = {worst['1mhz']:.4g}")
 
 
-def noise(folder):
+@dataclass(frozen=True)
+class CmrrPoint:
+    level: float
+    dc_db: float
+    mhz_db: float
+
+
+def cmrr_point(line):
+    """Index and figures of one "point N: ..." line of the cmrr post log."""
+    match = _CMRR_LINE.match(line.strip())
+    if not match:
+        raise measure.MeasurementError(f"not a cmrr point line: {line.strip()!r}")
+    try:
+        values = [float(match[key]) for key in ("level", "dc", "mhz")]
+    except ValueError:
+        raise measure.MeasurementError(f"garbled number in {line.strip()!r}") from None
+    if not all(np.isfinite(values)):
+        raise measure.MeasurementError(f"a figure is not finite in {line.strip()!r}")
+    return int(match["index"]), CmrrPoint(*values)
+
+
+def read_cmrr_log(path):
+    """The common-mode points of one cmrr run, from its post log, in order."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path} was not written")
+    points = [cmrr_point(line) for line in path.read_text().splitlines() if line.startswith("point ")]
+    indices = [index for index, _ in points]
+    if indices != list(range(CMRR_POINTS)):
+        raise measure.MeasurementError(f"{path} holds points {indices}, expected 0 to {CMRR_POINTS - 1}")
+    return [point for _, point in points]
+
+
+def referred_noise(folder):
+    """Frequencies, the output density over the chain gain from the detector output, and the band's rms."""
     names, data = read_table(folder / "noise_out.txt")
     if names[:2] != ["frequency", "onoise_spectrum"]:
         raise measure.MeasurementError(f"noise_out.txt has columns {names}")
@@ -93,6 +135,11 @@ def noise(folder):
     ratio_at_gain = np.hypot(gain[:, 1], gain[:, 2]) / np.hypot(gain[:, 3], gain[:, 4])
     ratio = np.exp(np.interp(np.log(freq), np.log(gain[:, 0]), np.log(ratio_at_gain)))
     rms = measure.integrated_noise(freq, density, *NOISE_BAND, gain=ratio)
+    return freq, density, ratio, rms
+
+
+def noise(folder):
+    freq, density, ratio, rms = referred_noise(folder)
     at = int(np.argmin(abs(freq - 10e3)))
     print(f"chain gain from the detector output {ratio[at]:.1f} at {freq[at]:.0f} Hz, "
           f"output density {density[at] * 1e9:.1f} nV/rtHz")

@@ -1,0 +1,382 @@
+coswake 433.92 MHz OOK wake-up receiver
+=======================================
+
+coswake is an always-on receiver for on-off keyed data at 433.92 MHz and
+250 kb/s, built from SKY130 transistors for a battery-powered sensor chip. It
+takes the carrier from a passive matching network on the board, detects its
+envelope with a source follower, and compares the result against a matched
+replica detector. Two resistor-loaded differential stages and a comparator with
+hysteresis turn the difference into data on dout. A 6-bit trim code, found once
+per part at 27 C and 1.8 V, sets the decision point 2.0 mV above the detector's
+no-signal level. The receiver draws about 7.2 uA from a 1.8 V supply, including
+the 1 uA bias current that the board supplies.
+
+Unless a figure names another run, it is from the CI run, which is
+``signoff run signoff/coswake.toml`` on commit f169bef with its output in
+``/work/ci2/build/signoff/coswake``. Every run there simulates the extracted core
+(cw_detpair and cw_gain1 from their drawn layout, C-only extraction) with the
+other cells from their schematics. The design has not changed since that commit,
+so the runs named below with ``signoff sim`` simulate the same netlists.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   rf_in ---------------------> signal detector --- det_sig --+
+                                                              +--> gain1 --> gain2 --> comparator --> dout
+                rep_gate -----> replica detector -- det_rep --+
+                   |
+   rf_bias --+     |            trim0..trim5 --> trim DAC, steers current
+             |     |                             between rf_bias and rep_gate
+             Rg    Rg
+             |     |
+             +-----+-- gate_supply -- Rf 58 kohm -- vdd
+                            |
+                          Cf 53 pF
+
+   ibias --> bias --> vbn and vbnc to every block
+
+rf_bias and rep_gate are each decoupled to vss by 5.3 pF on chip.
+
+The detectors pass half of the envelope and all of their supply and temperature
+drift as common mode, so gain1 sits on a cascoded tail and is held to a
+common-mode rejection of at least 60 dB at DC and 40 dB at 1 MHz. The trim DAC
+moves the two gate voltages against each other, so its step drifts only with
+the gate resistors and the followers and not with the gain stages. Both gate
+resistors hang from one on-chip node (gate_supply), filtered from vdd with a
+3.1 us time constant, so that a supply step reaches both gates alike.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 30 34
+
+   * - Pin
+     - Type
+     - Direction
+     - Range
+     - Notes
+   * - vdd
+     - supply
+     - in
+     - 1.62 to 1.98 V
+     -
+   * - vss
+     - ground
+     - in
+     - 0 V
+     -
+   * - ibias
+     - analog
+     - in
+     - 1 uA into the pin
+     - Drawn from vdd by the board. The pin sits at 1.015 V.
+   * - rf_in
+     - RF
+     - in
+     - DC at the rf_bias level, carrier from -40 to -10 dBm at the port
+     - Gate of the signal detector, returned to rf_bias by the board's choke.
+       The gate peaks at 1.81 V at -40 dBm and 2.66 V at -10 dBm at tt.
+   * - rf_bias
+     - analog
+     - out
+     - 29.8 mV below vdd at code 32
+     - DC return of the matching network, decoupled on chip by 5.3 pF.
+       23.8 mV of the drop is across the supply filter and the rest across Rg.
+   * - trim0 to trim5
+     - digital
+     - in
+     - 0 V or vdd, static
+     - Trim code, trim5 is the MSB. A higher code raises the decision point,
+       and code 32 gives no correction.
+   * - dout
+     - digital
+     - out
+     - 0 V to vdd
+     - High while the carrier is on. Every bench loads it with one
+       sky130_fd_sc_hd__inv_1.
+
+The pin voltages are the operating point of the power bench at tt with code 32
+(the CI run's ``power/tt`` deck with an ``op`` in place of its transient,
+extracted core). The gate peaks are ``gate_peak_v`` of the CI run's rx runs
+``tt_pin_dbm_-40`` and ``tt_pin_dbm_-10``.
+
+Operating conditions
+--------------------
+
+The specification is checked at three corners. The mismatch rows add 30
+samples at each corner (5 for the received segment). Where a bench trims, the
+code is found at 27 C and 1.8 V for each process corner and sample and is then
+held at the corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+The received segment is checked at -36 and -10 dBm at every corner and at -40
+and -10 dBm at tt.
+
+Default conditions
+------------------
+
+Typical figures are taken under these conditions unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.8 V
+   * - temperature
+     - 27 C
+   * - process
+     - tt, nominal devices
+   * - bias current
+     - 1 uA into ibias
+   * - trim code
+     - 38, the result of the trim search at 27 C and 1.8 V with nominal devices
+       (``trim_code`` of the CI run's rx run ``tt_pin_dbm_-40``)
+   * - board
+     - the network below, with the port terminated in 50 ohm when there is no
+       carrier
+
+Board network
+-------------
+
+Every figure assumes this network between the 50 ohm antenna port and the pins.
+It is the bench's own network (``benches/board.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Between
+   * - block capacitor
+     - 10 pF
+     - port and the match node
+   * - series inductor
+     - 270 nH, Q of 10 at 433.92 MHz
+     - match node and rf_in
+   * - choke
+     - 680 nH, Q of 10
+     - match node and rf_bias, with vtest in series (0 V in use)
+   * - pad and package
+     - 0.3 pF
+     - rf_in to vss
+   * - bias current
+     - 1 uA
+     - vdd into ibias
+   * - dout load
+     - one sky130_fd_sc_hd__inv_1
+     - dout
+
+The series inductor resonates the rf_in node for 21.2 dB of passive gain at
+433.92 MHz (an AC run of the fixture with the first cut's detector gate,
+schematic). A board with a different network changes the gain ahead of the
+detector, and the figures below were run with this network only.
+
+Absolute maximum conditions
+---------------------------
+
+No stress ratings have been characterized. The receiver has only been
+simulated up to these conditions, and they should not be exceeded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Highest simulated
+     - Source
+   * - supply
+     - 1.98 V
+     - the fast_hot corner
+   * - temperature
+     - -20 to 85 C
+     - the slow_cold and fast_hot corners
+   * - carrier at the port
+     - -10 dBm
+     - the rx runs at -10 dBm
+   * - signal gate peak at -10 dBm
+     - 2.87 V at fast_hot (2.66 V at tt, 2.47 V at slow_cold)
+     - ``gate_peak_v`` of the CI run's rx runs ``*_pin_dbm_-10``, extracted core
+
+At -10 dBm the signal gate swings about 0.89 V above its 1.98 V supply at
+fast_hot. The follower's terminal voltages stay inside the rating of the kit's
+1.8 V devices (Vgs between -0.91 and +0.87 V, Vgd within 0.88 V) except gate to
+bulk, which reaches 2.86 V across an inverted channel. These terminal voltages
+are from a review run at -10 dBm at fast_hot on the first-cut schematic and have
+not been repeated on the extracted core. No row of the specification covers
+this stress, and an input limiter is a candidate for a later revision.
+
+Electrical characteristics
+--------------------------
+
+The table is generated by ``make datasheet`` from the CI run. Each row is
+judged against its limit at the corners and samples that the row names, and the
+Runs column counts them.
+
+.. include:: characteristics.rst
+
+The offset and CMRR rows are run on mismatch samples only. With nominal devices
+at tt they read as follows (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - trim code, decision point minus +2.0 mV before and after trim
+     - 38, -2.000 and -0.031 mV
+     - ``signoff sim signoff/coswake.toml offset --corner tt --samples 0``
+   * - offset with code 38 held, 1.62 to 1.98 V and -20 to 85 C
+     - -0.085 to +0.066 mV
+     - same
+   * - trim step at 27 C and 1.8 V, mean and largest carry
+     - 0.329 and 0.337 mV
+     - same
+   * - trim range at 27 C and 1.8 V
+     - 20.7 mV
+     - same
+   * - first-stage CMRR, worst point at DC and at 1 MHz
+     - 145.6 and 89.7 dB
+     - ``signoff sim signoff/coswake.toml cmrr --corner tt --samples 0``
+
+With matched devices the CMRR at DC is only the residue of the solver, and at
+1 MHz it is set by the small wiring difference between det_sig and det_rep in
+the extracted layout.
+
+Supply current
+--------------
+
+The supply current is set almost entirely by copies of the 1 uA bias, so it
+hardly moves with temperature. The power bench (idle, no carrier, code 32) was
+run at -20, 27 and 85 C at each corner's own supply with ``make supply-current``
+(nominal devices, extracted core, output in ``build/signoff/supply-current``).
+
+.. include:: supply_current.rst
+
+.. figure:: supply_current.png
+
+   Idle supply current with the 1 uA bias against temperature at each corner's
+   own supply. Power bench of ``make supply-current``, nominal devices,
+   extracted core.
+
+Typical performance
+-------------------
+
+The plots are drawn by ``make datasheet`` from the CI run.
+
+.. figure:: offset_trim.png
+
+   Decision point minus its nominal +2.0 mV, referred to the detector output,
+   for 30 mismatch samples at each corner. The upper plot is the middle code
+   before trim (-2.0 mV with nominal devices, in the nominal offset run above).
+   The lower plot is the code found at 27 C and 1.8 V (dots) and the worst case
+   of that code held over 1.62 to 1.98 V and -20 to 85 C (crosses), with the
+   limits of +-0.4 and +-1.5 mV. Offset bench of the CI run, extracted core. A
+   sample keeps its mismatch draw at every corner, so the untrimmed pattern
+   repeats.
+
+.. figure:: cmrr.png
+
+   First-stage CMRR at DC and at 1 MHz against the detectors' common-mode level,
+   five points from 50 mV below the no-signal level to 300 mV above it (or to
+   0.15 V below vdd), for every sample at each corner. The worst points are
+   87.9 dB at DC (fast_hot sample 21) and 64.9 dB at 1 MHz (slow_cold sample 27),
+   against limits of 60 and 40 dB. cmrr bench of the CI run, extracted core.
+
+.. figure:: noise_density.png
+
+   Noise density referred to the detector output at each corner with nominal
+   devices. The differential output noise of gain2 from ``.noise`` is divided by
+   the chain gain from the detector output, which an AC run with vtest gives.
+   The shaded band from 1 kHz to 300 kHz is integrated for the noise row. noise
+   bench of the CI run, extracted core.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   cw_detpair (left) and cw_gain1 as drawn by ``layout/core.py`` (``make gds``,
+   ``make layout-plot``), from the drawn GDS. The other cells have no layout
+   yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - DRC and LVS
+   * - cw_detpair
+     - 12,730 um2
+     - clean, match
+   * - cw_gain1
+     - 3,094 um2
+     - clean, match
+
+The figures are from the two cell configurations of the CI run
+(``signoff/cw_detpair.toml`` and ``signoff/cw_gain1.toml``, extracted layout).
+gain1's inputs sit at the heights of the detector outputs, so the two cells abut
+and det_sig and det_rep carry only the wiring of their extracted layout. Both
+detectors, their gate resistors and gain1's input pair are laid out as
+common-centroid or interdigitated arrays with dummies.
+
+Finding the trim code
+---------------------
+
+Each part needs its own code, because the untrimmed decision point spreads over
+about 5 mV. The code is found once at 27 C and 1.8 V with no carrier and is then
+held at every supply and temperature. The search drives vtest, the DC source in
+series with the choke, which moves rf_in against rf_bias. With vtest at 0 V the
+part is in normal use.
+
+1. Terminate the port in 50 ohm, set vdd to 1.8 V and hold the part at 27 C.
+2. For a code under test, sweep vtest from -25 mV to +25 mV and back. Note the
+   vtest at which dout rises on the way up and at which it falls on the way
+   down. Their mean is the decision point at that code, and their difference is
+   the hysteresis.
+3. Starting from code 0, set trim5 and keep it if the decision point is still at
+   or below the target. Do the same for trim4 down to trim0.
+4. Measure the code found and the code above it, and keep the one whose decision
+   point is nearer the target.
+
+The target is +2.0 mV at the detector output. A vtest change reaches the
+detector difference with a gain of 0.878 to 0.890 (the CI run's cmrr runs at
+every corner and sample, differential drive at 1 Hz at the two common-mode
+points nearest the no-signal level, extracted core), so the target at vtest is
++2.26 mV. The spread of that gain moves the trimmed decision point by less than
+0.02 mV. For example, with nominal devices at tt the decision point at code 32
+is 2.0 mV short of the target, and the search ends on code 38, 0.03 mV below it
+(the nominal offset run above).
+
+The benches run the same search (``coswake.trim.search``) but read the
+detector difference directly. It needs at most eight measurements. The codes
+span about 20 mV, about 10 mV either side of code 32, and a part whose decision
+point lies beyond that ends on code 0 or 63 short of the target.
