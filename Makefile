@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots datasheet supply-current gds layout-plot check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots datasheet supply-current model ber model-plots gds layout-plot check signoff clean
 
 all: install
 
@@ -72,6 +72,26 @@ supply-current: install gds
 	signoff sim $(CONFIG) power --corner tt,slow_cold,fast_hot --samples 0 --at temp=-20,27,85 -j 2 \
 		--out $(SUPPLY_SWEEP)
 	$(PYTHON) -m coswake.datasheet --supply $(SUPPLY_SWEEP) doc
+
+# the model bench at every corner: block runs, the model's figures and its parameter records
+MODEL_RUNS := build/signoff/coswake.sim.model/spec/model
+model: install gds
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3
+	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^step at\|^agreement\|^pattern_\|^error rate\|^timing" $(MODEL_RUNS)/$$corner/command.log; done
+
+# error rate on the model from -46 to -36 dBm at every corner, 40,000 bits a level
+ber: install
+	test -f $(MODEL_RUNS)/tt/model_parameters.json || $(MAKE) model
+	mkdir -p build/model
+	$(PYTHON) -m coswake.model ber $(MODEL_RUNS)/tt/model_parameters.json \
+		$(MODEL_RUNS)/slow_cold/model_parameters.json $(MODEL_RUNS)/fast_hot/model_parameters.json \
+		--low -46 --high -36 --spacing 1 --bits 40 --streams 1000 | tee build/model/ber.txt
+	$(PYTHON) -m coswake.model_plots ber build/model/ber.txt doc/ber.png
+
+# step against input power, model and extracted, from the runs of make model
+model-plots: install
+	$(PYTHON) -m coswake.model_plots steps doc/model_steps.png $(MODEL_RUNS)/tt/model_parameters.json \
+		$(MODEL_RUNS)/slow_cold/model_parameters.json $(MODEL_RUNS)/fast_hot/model_parameters.json
 
 # drawn core cells into build/gds
 gds: install

@@ -358,8 +358,17 @@ def simulate(parameters, amplitude_envelope, noise=None, step=TIME_STEP):
     if noise is None:
         noise = np.zeros_like(drive)
     detector = parameters.detector
-    target = detector.law(drive)
-    rise = detector.rise_time(np.maximum(drive, detector.amplitude[0]))
+    target = np.zeros_like(drive)
+    rise = np.full_like(drive, detector.rise[0])
+    # The law is evaluated once for each level that the drive holds for a bit or more,
+    # and directly only on the few samples of each envelope edge.
+    peak = drive.max(axis=1)
+    steady = (drive == peak[:, None]) & (peak[:, None] > 0)
+    target = np.where(steady, detector.law(peak)[:, None], 0.0)
+    rise = np.where(steady, detector.rise_time(np.maximum(peak, detector.amplitude[0]))[:, None], rise)
+    edge = (drive > 0) & ~steady
+    target[edge] = detector.law(drive[edge])
+    rise[edge] = detector.rise_time(np.maximum(drive[edge], detector.amplitude[0]))
     found = trips(parameters)
     correction = found.correction
     first_pole = 1 - math.exp(-2 * math.pi * parameters.gain1.pole_hz * step)
@@ -477,6 +486,7 @@ def main(argv=None):
     parser.add_argument("records", nargs="+", help="block-run records (model_parameters.json), one per corner")
     parser.add_argument("--low", type=float, default=-46)
     parser.add_argument("--high", type=float, default=-36)
+    parser.add_argument("--spacing", type=float, default=2)
     parser.add_argument("--bits", type=int, default=2000, help="ber: bits in each of the streams")
     parser.add_argument("--streams", type=int, default=50)
     parser.add_argument("--seed", type=int, default=1)
@@ -484,7 +494,7 @@ def main(argv=None):
     try:
         for path in args.records:
             parameters = load(path)
-            for level in levels_dbm(args.low, args.high):
+            for level in levels_dbm(args.low, args.high, args.spacing):
                 if args.command == "ber":
                     errors, total, rate, bound = error_rate(parameters, level, args.bits, args.streams, args.seed)
                     print(f"{parameters.corner} {level:g} dBm: {errors} errors in {total} bits, "

@@ -193,6 +193,9 @@ faults. Seven more findings came out of it.
      - The hysteresis is about 0.45 mV wide at the detector output, so a slip in
        its ratio can't fail the model's pattern row.
      - blocks a measurement
-     - The model's fault is sized from the decision arithmetic at every corner,
-       for example a gain2 load at a tenth of its length.
-     - the model's fault, with the envelope model (pending)
+     - The model's fault is sized from the decision arithmetic at every corner.
+       A gain2 load at a tenth of its length leaves the falling trip 22 uV below
+       idle at tt and above it at slow_cold and fast_hot, which the noise would
+       decide. Loads at a twentieth put it 0.68 to 2.01 mV below idle at every
+       corner, so dout stays high after the first one.
+     - the model's fault ``gain2_loads_short`` on ``pattern_model``

@@ -212,3 +212,38 @@ wiring of det_sig and det_rep, their 8 fF estimates were removed from the top le
 but stayed in this copy, so the cmrr rows counted that wiring twice. The copy now
 matches the top level, and ``tests/test_decks.py`` fails whenever an instance or
 wire load of the two differs, apart from the detector pair's supply pin.
+
+Detector law read without the trim DAC
+--------------------------------------
+
+The model's first detector runs placed the detector pair, bias and gain1 on the
+board without the trim DAC, to save device evaluations. The DAC's 0.41 uA through
+the supply filter and the two Rg lowers both gates by about 30 mV, and without it
+the follower output sat that much nearer vdd, so its step at -10 dBm had less room.
+The model read the -10 dBm step 1.01 dB below the receiver's own run at tt (425.7
+against 478.4 mV), and agreed within 0.1 dB at the three lower levels. The
+detector runs now carry the DAC at the code that the trim search found, and the
+difference at -10 dBm is 0.39 dB (457.5 mV, model bench at tt).
+
+Model noise records 3 dB high
+-----------------------------
+
+The first noise generator of the model split each frequency bin's power between
+its real and imaginary parts without allowing for the doubling of every bin by
+the inverse real FFT, so its records carried sqrt(2) times the rms of the .noise
+density. The model test with a flat density over 1 kHz to 1 MHz read 137 uV
+against 100 uV. Each part now has a standard deviation of half the bin's rms.
+
+The model's fault at a tenth of a load
+--------------------------------------
+
+gain2's loads written at a tenth of their length (l = 30) widen the hysteresis at
+the detector output from 0.44 mV to 3.98 mV at tt, 2.55 mV at slow_cold and
+4.09 mV at fast_hot (model bench, trips after trim). The falling trip then lies
+22 uV below the idle level at tt and 0.07 and 0.51 mV above it at the other two
+corners, against 44 to 54 uV rms of noise, so whether the model's pattern fails
+would be decided by the noise record. The planted fault writes the loads at
+l = 15, which puts the falling trip 2.01, 0.68 and 1.93 mV below idle, and dout
+stays high after the first one at every level and corner. The AC run of that
+faulted gain2 shows no -3 dB point below 1 GHz, so the bench now takes the top of
+the sweep as the pole instead of stopping.

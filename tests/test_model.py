@@ -198,3 +198,19 @@ def test_crossing_time_in_both_directions():
     assert model_bench.crossing_time(t, falling, math.exp(-1), 0.0, rising=False) == pytest.approx(200e-9, rel=1e-3)
     with pytest.raises(Exception):
         model_bench.crossing_time(t, falling, 2.0, 0.0, rising=True)
+
+
+def test_error_rate_table_read_and_garbled_line_fails(tmp_path):
+    from coswake import model_plots
+    table = tmp_path / "ber.txt"
+    table.write_text("tt -46 dBm: 19867 errors in 40000 bits, rate 0.497, 95% bound 0.497\n"
+                     "fast_hot -40 dBm: 0 errors in 40000 bits, rate 0, 95% bound 7.5e-05\n")
+    rows = model_plots.read_ber(table)
+    assert rows["tt"] == [(-46.0, 19867, 40000, 0.497, 0.497)]
+    assert rows["fast_hot"] == [(-40.0, 0, 40000, 0.0, 7.5e-05)]
+    table.write_text("tt -46 dBm: some errors\n")
+    with pytest.raises(ValueError):
+        model_plots.read_ber(table)
+    table.write_text("")
+    with pytest.raises(ValueError):
+        model_plots.read_ber(table)
