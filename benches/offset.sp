@@ -9,7 +9,8 @@ rport port 0 50
 
 * Plain run at the code given above: the decision point from vtest swept both
 * ways. The sign-off bench (coswake.bench offset) runs the trim search and the
-* held code around the same sweeps.
+* held code with a 1 mV sweep up over the whole span and these 50 uV sweeps over
+* a few mV around its trip only.
 .control
 set num_threads=1
 dc vtest -25m 25m 50u

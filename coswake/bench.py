@@ -7,6 +7,7 @@ search, the held-code runs and the transient.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -22,10 +23,18 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 TARGET = 2.0e-3
 MIDDLE_CODE = 32
+# trim inputs of benches/fixture.sp, LSB first
+TRIM_SOURCES = [f"vtrim{bit}" for bit in range(6)]
 
 # vtest sweep, wide enough for the largest untrimmed decision point
 SWEEP_SPAN = 25e-3
 SWEEP_STEP = 50e-6
+# coarse sweep on every 20th point of the fine grid, so that vtest = 0 is a point
+COARSE_STEP = 1e-3
+# A fine sweep starts from a fresh operating point, and inside the hysteresis band
+# (about 0.5 mV of vtest) the comparator may settle either way, so the fine window
+# reaches 3 mV beyond the coarse bracket on both sides.
+FINE_MARGIN = 3e-3
 
 SEGMENT = "10110001"
 RX_STOP = "37u"
@@ -85,6 +94,14 @@ class Receiver:
         vdd = self.vdd if vdd is None else vdd
         temp = self.temp if temp is None else temp
         code = self.code if code is None else code
+        # A reset reads the whole netlist again (about 0.4 s), so a new code alone goes
+        # straight to the fixture's trim sources. The code parameter is brought up to
+        # date at the next reset.
+        if vdd == self.vdd and temp == self.temp:
+            for bit, source in enumerate(TRIM_SOURCES):
+                self.ng.command(f"alter {source} dc={vdd * ((int(code) >> bit) & 1)}")
+            self.code = code
+            return
         self.ng.command(f"alterparam vdd={vdd}")
         self.ng.command(f"alterparam code={int(code)}")
         self.ng.command("reset")
@@ -100,8 +117,31 @@ class Receiver:
         }
 
     def decision_point(self, code):
-        """Decision point at a code, from vtest swept up and back down."""
+        """Decision point at a code: a coarse sweep up, then fine sweeps both ways around its trip."""
         self.set(code=code)
+        try:
+            return self.windowed_decision_point(code)
+        except (measure.MeasurementError, SimulationError) as error:
+            # signoff reads "name = number" lines as figures, so the reason loses its "="
+            reason = str(error).replace("=", ":")
+            print(f"code {code} at {self.vdd:g} V {self.temp:g} C: {reason}; "
+                  "repeating with the full sweeps", flush=True)
+        return self.full_decision_point(code)
+
+    def windowed_decision_point(self, code):
+        coarse = self.sweep(-SWEEP_SPAN, SWEEP_SPAN, COARSE_STEP)
+        below, above = measure.rising_bracket(coarse, self.vdd)
+        low, high = fine_window(below, above)
+        up = self.sweep(low, high, SWEEP_STEP)
+        down = self.sweep(high, low, -SWEEP_STEP)
+        found = measure.decision_point(up, down, self.vdd, baseline=coarse)
+        if found.hysteresis <= 0:
+            raise measure.MeasurementError(
+                f"rising trip {found.rise * 1e3:.3f} mV is not above the falling trip "
+                f"{found.fall * 1e3:.3f} mV in the fine sweeps")
+        return found
+
+    def full_decision_point(self, code):
         up = self.sweep(-SWEEP_SPAN, SWEEP_SPAN, SWEEP_STEP)
         down = self.sweep(SWEEP_SPAN, -SWEEP_SPAN, -SWEEP_STEP)
         found = measure.decision_point(up, down, self.vdd)
@@ -137,6 +177,15 @@ class Receiver:
         figure("trim_code", result.code)
         self.set(vdd=corner_vdd, temp=corner_temp, code=result.code)
         return result, points
+
+
+def fine_window(below, above):
+    """Ends of the fine sweeps: the coarse bracket widened by FINE_MARGIN, on the fine grid and within the span."""
+    steps = round(2 * SWEEP_SPAN / SWEEP_STEP)
+    # rounded first, so that a point already on the grid stays there
+    first = max(math.floor(round((below - FINE_MARGIN + SWEEP_SPAN) / SWEEP_STEP, 6)), 0)
+    last = min(math.ceil(round((above + FINE_MARGIN + SWEEP_SPAN) / SWEEP_STEP, 6)), steps)
+    return round(first * SWEEP_STEP - SWEEP_SPAN, 9), round(last * SWEEP_STEP - SWEEP_SPAN, 9)
 
 
 def start(log_name):

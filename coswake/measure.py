@@ -162,31 +162,57 @@ def _sweep(name, sweep):
     return arrays["vtest"], arrays["diff"], arrays["dout"]
 
 
-def _trip(name, vtest, diff, dout, threshold, upward):
+def _first_crossing(name, vtest, dout, threshold, upward):
     high = dout >= threshold
     if high[0] == upward:
         state = "high" if upward else "low"
         raise MeasurementError(
-            f"{name} sweep starts with dout {state} at vtest = {vtest[0]:g} V, "
+            f"{name} sweep starts with dout {state} at vtest {vtest[0]:g} V, "
             "so it does not start outside the hysteresis band"
         )
     crossings = np.flatnonzero(high[1:] != high[:-1])
     if crossings.size == 0:
         direction = "upward" if upward else "downward"
         raise MeasurementError(f"dout never crosses {threshold:g} V {direction} on the {name} sweep")
-    index = crossings[0]
+    return crossings[0]
+
+
+def _trip(name, vtest, diff, dout, threshold, upward):
+    index = _first_crossing(name, vtest, dout, threshold, upward)
     fraction = (threshold - dout[index]) / (dout[index + 1] - dout[index])
     trip_vtest = vtest[index] + fraction * (vtest[index + 1] - vtest[index])
     trip_diff = diff[index] + fraction * (diff[index + 1] - diff[index])
     return float(trip_diff), float(trip_vtest)
 
 
-def decision_point(up, down, vdd):
+def _baseline_sweep(sweep):
+    if sweep is None or not hasattr(sweep, "keys"):
+        raise MeasurementError("baseline sweep must be a mapping with vtest and diff")
+    missing = [key for key in ("vtest", "diff") if key not in sweep]
+    if missing:
+        raise MeasurementError(f"baseline sweep lacks {', '.join(missing)}")
+    vtest = _array("baseline vtest", sweep["vtest"], minimum=2)
+    diff = _array("baseline diff", sweep["diff"], minimum=2)
+    _same_length(**{"baseline vtest": vtest, "baseline diff": diff})
+    _increasing("baseline vtest", vtest)
+    return vtest, diff
+
+
+def _spans_zero(name, vtest):
+    if not vtest.min() <= 0 <= vtest.max():
+        raise MeasurementError(
+            f"{name} sweep covers vtest {vtest.min():g} to {vtest.max():g} V and does not span 0"
+        )
+
+
+def decision_point(up, down, vdd, baseline=None):
     """Decision point from an upward and a downward DC sweep of vtest.
 
     Each sweep maps vtest, diff (det_sig minus det_rep) and dout to equal-length arrays in volts.
     The point is the mean of diff at the rising trip (on up) and the falling trip (on down), less
-    diff at vtest = 0 on up, which is the no-signal value at the same code.
+    diff at vtest = 0, which is the no-signal value at the same code. That value is read from up,
+    or from baseline (a sweep up with vtest and diff) when up and down cover only a window around
+    the trips.
     """
     vdd = _number("vdd", vdd)
     if vdd <= 0:
@@ -195,25 +221,38 @@ def decision_point(up, down, vdd):
     down_vtest, down_diff, down_dout = _sweep("down", down)
     _increasing("up vtest", up_vtest)
     _increasing("down vtest (reversed)", down_vtest[::-1])
-    for name, vtest in (("up", up_vtest), ("down", down_vtest)):
-        if not vtest.min() <= 0 <= vtest.max():
-            raise MeasurementError(
-                f"{name} sweep covers vtest {vtest.min():g} to {vtest.max():g} V and does not span 0"
-            )
+    if baseline is None:
+        base_vtest, base_diff = up_vtest, up_diff
+        _spans_zero("up", up_vtest)
+        _spans_zero("down", down_vtest)
+    else:
+        base_vtest, base_diff = _baseline_sweep(baseline)
+        _spans_zero("baseline", base_vtest)
 
     threshold = vdd / 2
     rise, rise_vtest = _trip("up", up_vtest, up_diff, up_dout, threshold, upward=True)
     fall, fall_vtest = _trip("down", down_vtest, down_diff, down_dout, threshold, upward=False)
-    baseline = float(np.interp(0.0, up_vtest, up_diff))
+    base = float(np.interp(0.0, base_vtest, base_diff))
     return DecisionPoint(
         rise=rise,
         fall=fall,
-        baseline=baseline,
-        point=(rise + fall) / 2 - baseline,
+        baseline=base,
+        point=(rise + fall) / 2 - base,
         hysteresis=rise - fall,
         rise_vtest=rise_vtest,
         fall_vtest=fall_vtest,
     )
+
+
+def rising_bracket(up, vdd):
+    """The two vtest points of an upward sweep between which dout first rises through vdd/2."""
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasurementError(f"vdd must be positive, got {vdd:g}")
+    vtest, _, dout = _sweep("up", up)
+    _increasing("up vtest", vtest)
+    index = _first_crossing("up", vtest, dout, vdd / 2, upward=True)
+    return float(vtest[index]), float(vtest[index + 1])
 
 
 # bit errors

@@ -1,4 +1,13 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
 from coswake import bench
+from coswake.measure import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def test_compose_adds_header_and_drops_control(tmp_path):
@@ -23,9 +32,7 @@ def test_major_carries_cover_each_upper_bit():
     assert all((code + 1) % 8 == 0 for code in bench.MAJOR_CARRIES)
 
 
-
 def test_trace_holds_window_means_on_a_uniform_grid(tmp_path):
-    import numpy as np
     t = np.linspace(0.0, 1e-6, 100001)
     ramp = t * 1e6
     carrier = 2.0 + 5.0 * np.sin(2 * np.pi * 433.92e6 * t)
@@ -43,7 +50,6 @@ def test_trace_holds_window_means_on_a_uniform_grid(tmp_path):
 
 
 def test_window_means_remove_the_carrier():
-    import numpy as np
     t = np.linspace(0.0, 1e-6, 200001)
     values = 11.7e-3 + 5e-3 * np.sin(2 * np.pi * 433.92e6 * t)
     values[t > 0.5e-6] += 0.4e-3
@@ -62,3 +68,105 @@ def test_step_windows_hold_whole_periods_of_the_first_bit():
     assert periods > 1000
     # idle level before the first bit
     assert before[1] <= bench.SEGMENT_START
+
+
+def test_fine_window_lies_on_the_fine_grid():
+    for below, above in [(1e-3, 2e-3), (-3e-3, -2e-3), (-16e-3, -15e-3)]:
+        low, high = bench.fine_window(below, above)
+        assert low <= below - bench.FINE_MARGIN and high >= above + bench.FINE_MARGIN
+        for end in (low, high):
+            steps = (end + bench.SWEEP_SPAN) / bench.SWEEP_STEP
+            assert math.isclose(steps, round(steps), abs_tol=1e-9)
+    # a bracket on the grid gives exactly the margin
+    assert bench.fine_window(1e-3, 2e-3) == (-2e-3, 5e-3)
+
+
+def test_fine_window_stays_in_the_span():
+    assert bench.fine_window(-25e-3, -24e-3) == (-25e-3, -21e-3)
+    assert bench.fine_window(24e-3, 25e-3) == (21e-3, 25e-3)
+
+
+def test_trim_sources_are_the_fixture_code_bits():
+    # set() drives these sources directly on a change of code alone, so the fixture
+    # must give bit N of the code, LSB first, as vdd or 0 on vtrimN
+    lines = {}
+    for line in (ROOT / "benches/fixture.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("vtrim"):
+            lines[words[0].lower()] = words[1:]
+    assert sorted(lines) == sorted(bench.TRIM_SOURCES)
+    for bit, source in enumerate(bench.TRIM_SOURCES):
+        node, ground, *value = lines[source]
+        assert (node, ground) == (f"trim{bit}", "0")
+        assert "".join(value) == f"{{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
+
+
+class FakeSpice:
+    """DC sweeps of vtest over a comparator with hysteresis and a linear detector difference.
+
+    A sweep's first point settles low, or high if fresh_high is set and the point lies inside
+    the band, as a fresh operating point may.
+    """
+
+    def __init__(self, rise, fall, offset=1e-3, gain=0.9, fresh_high=False):
+        self.rise, self.fall, self.offset, self.gain = rise, fall, offset, gain
+        self.fresh_high = fresh_high
+        self.sweeps = []
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if not text.startswith("dc vtest"):
+            return
+        start, stop, step = (float(word) for word in text.split()[2:])
+        vtest = start + step * np.arange(round((stop - start) / step) + 1)
+        high = vtest[0] >= self.rise or (self.fresh_high and vtest[0] > self.fall)
+        states = []
+        for value in vtest:
+            high = value >= self.rise or (high and value > self.fall)
+            states.append(high)
+        self.sweeps.append((start, stop, step))
+        self.vtest = vtest
+        self.dout = 1.8 * np.array(states, dtype=float)
+
+    def vector(self, name):
+        return {"v-sweep": self.vtest, "v(xrx.det_sig)": self.offset + self.gain * self.vtest,
+                "v(xrx.det_rep)": np.zeros_like(self.vtest), "v(dout)": self.dout}[name]
+
+
+def test_decision_point_from_the_window_matches_the_full_sweeps(capsys):
+    fake = FakeSpice(rise=2.33e-3, fall=1.87e-3)
+    receiver = bench.Receiver(fake, 1.8, 27.0)
+    full = receiver.full_decision_point(38)
+    fake.sweeps.clear()
+    found = receiver.decision_point(38)
+
+    assert [sweep[2] for sweep in fake.sweeps] == [bench.COARSE_STEP, bench.SWEEP_STEP, -bench.SWEEP_STEP]
+    assert found.point == pytest.approx(full.point, abs=1e-12)
+    assert found.rise == pytest.approx(full.rise, abs=1e-12)
+    assert found.fall == pytest.approx(full.fall, abs=1e-12)
+    assert found.baseline == pytest.approx(1e-3, abs=1e-12)
+    assert "full sweeps" not in capsys.readouterr().out
+
+
+def test_decision_point_falls_back_when_a_fine_sweep_starts_in_the_band(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "FINE_MARGIN", 0.0)
+    fake = FakeSpice(rise=2.33e-3, fall=1.87e-3, fresh_high=True)
+    receiver = bench.Receiver(fake, 1.8, 27.0)
+    found = receiver.decision_point(38)
+
+    printed = capsys.readouterr().out
+    assert "code 38" in printed and "repeating with the full sweeps" in printed
+    assert " = " not in printed
+    assert len(fake.sweeps) == 5
+    assert fake.sweeps[-2:] == [(-25e-3, 25e-3, 50e-6), (25e-3, -25e-3, -50e-6)]
+    assert (found.rise + found.fall) / 2 - found.baseline == pytest.approx(found.point)
+    assert found.rise_vtest == pytest.approx(2.35e-3 - 25e-6, abs=1e-9)
+
+
+def test_decision_point_beyond_the_span_still_fails(capsys):
+    fake = FakeSpice(rise=30e-3, fall=29.5e-3)
+    receiver = bench.Receiver(fake, 1.8, 27.0)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        receiver.decision_point(63)
+    assert "repeating with the full sweeps" in capsys.readouterr().out

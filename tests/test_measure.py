@@ -154,6 +154,91 @@ def test_decision_point_garbled_input_fails():
         measure.decision_point(dict(up, dout=np.where(up["vtest"] > 0.01, np.nan, up["dout"])), down, VDD)
 
 
+
+def window(sweep, low, high):
+    """The part of a sweep with vtest from low to high."""
+    keep = (sweep["vtest"] >= low - 1e-12) & (sweep["vtest"] <= high + 1e-12)
+    return {key: values[keep] for key, values in sweep.items()}
+
+
+def test_decision_point_baseline_from_a_coarse_sweep():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.6e-3, step=50e-6)
+    coarse, _ = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.6e-3, step=1e-3)
+    full = measure.decision_point(up, down, VDD)
+    result = measure.decision_point(window(up, 1e-3, 6e-3), window(down, 1e-3, 6e-3), VDD, baseline=coarse)
+
+    assert result.baseline == pytest.approx(0.6e-3, abs=1e-12)
+    assert result.point == pytest.approx(1.3e-3, abs=1e-12)
+    assert result.rise == pytest.approx(full.rise, abs=1e-12)
+    assert result.fall == pytest.approx(full.fall, abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets", [(0.6e-3, -0.2e-3), (-0.2e-3, 0.6e-3)])
+def test_decision_point_reads_the_baseline_sweep_not_up(offsets):
+    up_offset, baseline_offset = offsets
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=up_offset)
+    coarse, _ = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=baseline_offset, step=1e-3)
+    result = measure.decision_point(up, down, VDD, baseline=coarse)
+
+    assert result.baseline == pytest.approx(baseline_offset, abs=1e-12)
+    assert result.point == pytest.approx(1.3e-3 + up_offset - baseline_offset, abs=1e-12)
+
+
+def test_decision_point_window_needs_a_baseline():
+    up, down = sweeps(point=4e-3, hysteresis=0.4e-3, offset=0.0, step=50e-6)
+    with pytest.raises(MeasurementError, match="does not span 0"):
+        measure.decision_point(window(up, 2e-3, 8e-3), window(down, 2e-3, 8e-3), VDD)
+
+
+def test_decision_point_window_keeps_its_checks():
+    up, down = sweeps(point=4e-3, hysteresis=0.4e-3, offset=0.0, step=50e-6)
+    coarse, _ = sweeps(point=4e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    # the rising trip lies at 5.25 mV of vtest and the falling one at 4.75 mV
+    with pytest.raises(MeasurementError, match="up sweep starts with dout high"):
+        measure.decision_point(window(up, 6e-3, 8e-3), window(down, 2e-3, 8e-3), VDD, baseline=coarse)
+    with pytest.raises(MeasurementError, match="down sweep starts with dout low"):
+        measure.decision_point(window(up, 2e-3, 8e-3), window(down, 2e-3, 4e-3), VDD, baseline=coarse)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.decision_point(window(up, 2e-3, 5e-3), window(down, 2e-3, 8e-3), VDD, baseline=coarse)
+
+
+def test_decision_point_bad_baseline_fails():
+    up, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0)
+    coarse, _ = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    with pytest.raises(MeasurementError, match="baseline sweep lacks diff"):
+        measure.decision_point(up, down, VDD, baseline={"vtest": coarse["vtest"]})
+    with pytest.raises(MeasurementError, match="baseline sweep .* does not span 0"):
+        measure.decision_point(up, down, VDD, baseline=window(coarse, 1e-3, 25e-3))
+    with pytest.raises(MeasurementError, match="baseline vtest is not strictly increasing"):
+        measure.decision_point(up, down, VDD, baseline={"vtest": coarse["vtest"][::-1], "diff": coarse["diff"]})
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.decision_point(up, down, VDD, baseline=dict(coarse, diff=coarse["diff"] * np.nan))
+    with pytest.raises(MeasurementError, match="mapping"):
+        measure.decision_point(up, down, VDD, baseline=[0.0, 1.0])
+
+
+def test_rising_bracket_known_answer():
+    coarse, _ = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    below, above = measure.rising_bracket(coarse, VDD)
+    # the rising trip lies at 1.5 mV of diff, 1.875 mV of vtest
+    assert below == pytest.approx(1e-3, abs=1e-12)
+    assert above == pytest.approx(2e-3, abs=1e-12)
+
+
+def test_rising_bracket_fails_without_a_rising_trip():
+    high_at_start, _ = sweeps(point=-30e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    with pytest.raises(MeasurementError, match="starts with dout high"):
+        measure.rising_bracket(high_at_start, VDD)
+    beyond, _ = sweeps(point=40e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.rising_bracket(beyond, VDD)
+    coarse, down = sweeps(point=1.3e-3, hysteresis=0.4e-3, offset=0.0, step=1e-3)
+    with pytest.raises(MeasurementError, match="not strictly increasing"):
+        measure.rising_bracket(down, VDD)
+    with pytest.raises(MeasurementError, match="lacks dout"):
+        measure.rising_bracket({"vtest": coarse["vtest"], "diff": coarse["diff"]}, VDD)
+
+
 # bit errors
 
 PERIOD = 2e-6
