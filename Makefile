@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier gain1-tail crossings plots gds layout-plot check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier pattern gain1-tail crossings plots gds layout-plot check signoff clean
 
 all: install
 
@@ -44,6 +44,23 @@ supply-carrier: install gds
 	signoff sim $(CONFIG) supply --corner tt --samples 0
 	mkdir -p build/supply-carrier
 	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
+
+# the whole 16-bit wake pattern on the extracted core, tt from -40 dBm and slow_cold from -36 dBm,
+# each with the header and cells of an rx run at the same corner and level
+PATTERN_DIR := build/pattern
+PATTERN_TT := $(PATTERN_DIR)/rx_tt/spec/rx/tt_pin_dbm_-40.0
+PATTERN_COLD := $(PATTERN_DIR)/rx_slow_cold/spec/rx/slow_cold_pin_dbm_-36.0
+pattern: install gds
+	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40 --out $(PATTERN_DIR)/rx_tt
+	mkdir -p $(PATTERN_DIR)/tt
+	SIGNOFF_HEADER=$(PATTERN_TT)/header.spice SIGNOFF_NETLIST=$(PATTERN_TT)/cells.spice \
+		SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=$(PATTERN_DIR)/rx_tt/spice \
+		SIGNOFF_DIR=$(PATTERN_DIR)/tt $(PYTHON) -m coswake.bench rx --pattern
+	signoff sim $(CONFIG) rx --corner slow_cold --samples 0 --at pin_dbm=-36 --out $(PATTERN_DIR)/rx_slow_cold
+	mkdir -p $(PATTERN_DIR)/slow_cold
+	SIGNOFF_HEADER=$(PATTERN_COLD)/header.spice SIGNOFF_NETLIST=$(PATTERN_COLD)/cells.spice \
+		SIGNOFF_VDD=1.62 SIGNOFF_TEMP=-20 SPICE_USERINIT_DIR=$(PATTERN_DIR)/rx_slow_cold/spice \
+		SIGNOFF_DIR=$(PATTERN_DIR)/slow_cold $(PYTHON) -m coswake.bench rx --pattern
 
 # gain1's tail resistance and pair gm over the cmrr bench's common-mode points, schematic only
 TAIL_RUNS := build/signoff/coswake.sim.gain1_tail/spec/gain1_tail

@@ -38,6 +38,9 @@ FINE_MARGIN = 3e-3
 
 SEGMENT = "10110001"
 RX_STOP = "37u"
+# the whole wake pattern 0xB1E4, MSB first
+PATTERN = "1011000111100100"
+ENVELOPE_EDGE = 20e-9
 # carrier period over 40, for the once-off check of the step control
 FIXED_STEP = "57.6p"
 BIT_PERIOD = 4e-6
@@ -234,15 +237,37 @@ def step_windows():
     return (STEP_END - periods / CARRIER, STEP_END), IDLE_WINDOW
 
 
-def run_rx(stop=RX_STOP, max_step=None):
+def envelope_pwl(bits, stop):
+    """Points (time, level) of the keyed envelope: bit k from SEGMENT_START + k BIT_PERIOD, idle to stop."""
+    points = [(0.0, 0)]
+    level = 0
+    for index, bit in enumerate([int(bit) for bit in bits] + [0]):
+        if bit != level:
+            edge = SEGMENT_START + index * BIT_PERIOD
+            points += [(edge, level), (edge + ENVELOPE_EDGE, bit)]
+            level = bit
+    points.append((stop, 0))
+    return points
+
+
+def run_rx(stop=RX_STOP, max_step=None, pattern=False):
     root, workdir, ng = start("rx.log")
     receiver = load(ng, root, workdir, "benches/rx.sp")
     corner_vdd = receiver.vdd
+    bits = PATTERN if pattern else SEGMENT
 
     began = time.monotonic()
     result, _ = receiver.trim_at_corner()
     figure("trimmed_mv", (result.point - TARGET) * 1e3)
     trimmed = time.monotonic()
+
+    # The deck keys the carrier with the segment, which the sign-off run keeps. The
+    # pattern replaces it after the trim, because a reset would restore the deck's.
+    if pattern:
+        end = SEGMENT_START + (len(PATTERN) + 1) * BIT_PERIOD
+        ng.command("alter @venv[pwl] = [ "
+                   + " ".join(f"{point:.9g} {level}" for point, level in envelope_pwl(PATTERN, end)) + " ]")
+        stop = f"{end:.9g}"
 
     # No maximum step in normal runs: truncation error control sets the step.
     ng.command(f"tran 10n {stop}" + (f" 0 {max_step}" if max_step else ""))
@@ -251,8 +276,9 @@ def run_rx(stop=RX_STOP, max_step=None):
     detector = ng.vector("v(xrx.det_sig)") - ng.vector("v(xrx.det_rep)")
     figure("detector_swing_mv", float(np.max(detector) - detector[0]) * 1e3)
     figure("gate_peak_v", float(np.max(ng.vector("v(rf_in)"))))
-    write_trace(workdir / "rx_trace.csv", t, ng.vector("v(envelope)"), detector, dout)
-    if stop != RX_STOP:
+    write_trace(workdir / ("pattern_trace.csv" if pattern else "rx_trace.csv"), t,
+                ng.vector("v(envelope)"), detector, dout)
+    if stop != RX_STOP and not pattern:
         on, before = step_windows()
         if t[-1] >= on[1]:
             step = measure.mean_step(t, detector, on=on, before=before)
@@ -262,7 +288,7 @@ def run_rx(stop=RX_STOP, max_step=None):
         print("dout edges at " + " ".join(f"{edge * 1e6:.4f}" for edge in crossings) + " us", flush=True)
         print(f"timing: transient {time.monotonic() - trimmed:.1f} s, {len(t)} points", flush=True)
         return 0
-    received = measure.bit_errors(t, dout, [int(bit) for bit in SEGMENT], BIT_PERIOD,
+    received = measure.bit_errors(t, dout, [int(bit) for bit in bits], BIT_PERIOD,
                                   SEGMENT_START, corner_vdd)
     print("reads " + "".join(str(bit) for bit in received.reads)
           + f", {received.wrong_reads} wrong, {received.extra_edges} extra edges", flush=True)
@@ -386,11 +412,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["rx", "offset", "supply"])
     parser.add_argument("--stop", default=RX_STOP, help="rx: a shorter record, without bit errors")
     parser.add_argument("--max-step", help="rx: maximum time step, for the check of the step control")
+    parser.add_argument("--pattern", action="store_true",
+                        help="rx: the whole 16-bit wake pattern in place of the 8-bit segment")
     parser.add_argument("--pin", type=float, help="supply: the step alone, with a steady carrier at this level (dBm)")
     args = parser.parse_args(argv)
+    if args.pattern and (args.bench != "rx" or args.stop != RX_STOP):
+        parser.error("--pattern is an rx option and sets its own record length")
     try:
         if args.bench == "rx":
-            return run_rx(args.stop, args.max_step)
+            return run_rx(args.stop, args.max_step, args.pattern)
         if args.bench == "supply":
             return run_supply(args.pin)
         return run_offset()

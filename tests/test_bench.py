@@ -101,6 +101,44 @@ def test_trim_sources_are_the_fixture_code_bits():
         assert "".join(value) == f"{{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
 
 
+def deck_envelope(path):
+    """(time, level) points of the venv pwl in a deck, continuation lines joined."""
+    text = (ROOT / path).read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.lower().startswith("venv"))
+    words = line[line.index("(") + 1:line.index(")")].split()
+    units = {"u": 1e-6, "n": 1e-9}
+    values = [float(word[:-1]) * units[word[-1]] if word[-1] in units else float(word) for word in words]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_envelope_of_the_segment_is_the_deck_envelope():
+    deck = deck_envelope("benches/rx.sp")
+    built = bench.envelope_pwl(bench.SEGMENT, 37e-6)
+    assert len(built) == len(deck)
+    for (time, level), (deck_time, deck_level) in zip(built, deck):
+        assert time == pytest.approx(deck_time, abs=1e-15)
+        assert level == deck_level
+
+
+def test_pattern_is_the_wake_pattern():
+    assert int(bench.PATTERN, 2) == 0xB1E4 and len(bench.PATTERN) == 16
+    assert bench.PATTERN.startswith(bench.SEGMENT)
+    points = bench.envelope_pwl(bench.PATTERN, 69e-6)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # four bursts, each with a point at either end of its top
+    assert sum(level for _, level in points) == 2 * 4
+    rising = [round(time * 1e6, 6) for (time, level), (_, after) in zip(points, points[1:]) if after > level]
+    assert rising == [1.0, 9.0, 29.0, 53.0]
+
+
+def test_pattern_is_an_rx_option_alone():
+    with pytest.raises(SystemExit):
+        bench.main(["offset", "--pattern"])
+    with pytest.raises(SystemExit):
+        bench.main(["rx", "--pattern", "--stop", "9u"])
+
+
 class FakeSpice:
     """DC sweeps of vtest over a comparator with hysteresis and a linear detector difference.
 
