@@ -98,9 +98,10 @@ class Receiver:
         temp = self.temp if temp is None else temp
         code = self.code if code is None else code
         # A reset reads the whole netlist again (about 0.4 s), so a new code alone goes
-        # straight to the fixture's trim sources. The code parameter is brought up to
-        # date at the next reset.
+        # straight to the fixture's trim sources. The code parameter is set as well,
+        # because a later reset (by a caller too) takes the sources from it.
         if vdd == self.vdd and temp == self.temp:
+            self.ng.command(f"alterparam code={int(code)}")
             for bit, source in enumerate(TRIM_SOURCES):
                 self.ng.command(f"alter {source} dc={vdd * ((int(code) >> bit) & 1)}")
             self.code = code

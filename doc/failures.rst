@@ -247,3 +247,15 @@ l = 15, which puts the falling trip 2.01, 0.68 and 1.93 mV below idle, and dout
 stays high after the first one at every level and corner. The AC run of that
 faulted gain2 shows no -3 dB point below 1 GHz, so the bench now takes the top of
 the sweep as the pole instead of stopping.
+
+Model runs at the wrong trim code
+---------------------------------
+
+The trim search was made cheaper by setting a new code straight on the six trim
+sources, without the reset that reads the netlist again. The model bench resets
+the receiver after the search to switch on vtest's AC drive, and the reset took the
+sources back from the code parameter, which at tt (where the search runs at the
+corner's own supply and temperature) still held the middle code. The chain's AC
+and noise runs and the four bursts ran at code 32 instead of 38, and gain2 read 7.05
+at 10.08 MHz instead of 6.87 at 11.55 MHz. A code set without a reset now sets the
+code parameter too, and a test checks it.

@@ -208,3 +208,15 @@ def test_decision_point_beyond_the_span_still_fails(capsys):
     with pytest.raises(MeasurementError, match="never crosses"):
         receiver.decision_point(63)
     assert "repeating with the full sweeps" in capsys.readouterr().out
+
+
+def test_code_set_without_reset_also_sets_the_code_parameter():
+    # A caller's later reset takes the trim sources from the code parameter, so it must
+    # follow every code set at the same supply and temperature.
+    spice = FakeSpice(rise=2e-3, fall=1.5e-3)
+    receiver = bench.Receiver(spice, 1.8, 27.0)
+    receiver.set(code=45)
+    assert "alterparam code=45" in spice.commands
+    assert "reset" not in spice.commands
+    receiver.set(vdd=1.62, temp=-20.0, code=12)
+    assert spice.commands[-4:] == ["alterparam vdd=1.62", "alterparam code=12", "reset", "option temp=-20.0"]
