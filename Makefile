@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check supply-carrier pattern gain1-tail crossings plots datasheet supply-current model ber model-plots gds layout-plot check signoff clean
+.PHONY: all install tables sizing test rx rx-step-check supply-carrier pattern gain1-tail crossings plots datasheet supply-current model ber model-plots pattern-plot gds layout-plot check signoff clean
 
 all: install
 
@@ -109,6 +109,14 @@ ber: install
 model-plots: install
 	$(PYTHON) -m coswake.model_plots steps doc/model_steps.png $(MODEL_RUNS)/tt/model_parameters.json \
 		$(MODEL_RUNS)/slow_cold/model_parameters.json $(MODEL_RUNS)/fast_hot/model_parameters.json
+
+# the received 16-bit pattern at tt and -40 dBm, extracted core with the model beside it
+pattern-plot: install
+	test -f $(PATTERN_DIR)/tt/pattern_trace.csv || $(MAKE) pattern
+	test -f $(MODEL_RUNS)/tt/model_parameters.json || $(MAKE) model
+	$(PYTHON) -m coswake.model_plots pattern $(PATTERN_DIR)/tt/pattern_trace.csv \
+		$(MODEL_RUNS)/tt/model_parameters.json -40 doc/pattern.png \
+		--title "16-bit wake pattern 0xB1E4 at -40 dBm, tt: make pattern (extracted core) and make model"
 
 # drawn core cells into build/gds
 gds: install

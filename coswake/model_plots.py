@@ -111,9 +111,10 @@ def pattern_plot(trace, record, pin_dbm, out, title):
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4), dpi=100)
     top.plot(time * 1e6, (difference - difference[0]) * 1e3, lw=0.8, label="extracted")
-    top.plot(grid * 1e6, change[0] * 1e3, lw=0.8, ls="--", label="model")
+    top.plot(grid * 1e6, change[0] * 1e3, lw=0.8, ls="--", label="model, no noise")
     top.axhline(parameters.decision_point * 1e3, color="gray", lw=0.8, ls=":", label="decision point")
     top.set_ylabel("detector change (mV)")
+    top.set_ylim(-0.5, 1.5 * max(change.max(), (difference - difference[0]).max()) * 1e3)
     top.legend(fontsize=7, ncol=3, loc="upper right")
     top.set_title(title, fontsize=9)
     bottom.plot(time * 1e6, envelope, lw=0.8, color="gray", label="carrier on")
