@@ -105,10 +105,12 @@ ber: install
 		--low -46 --high -36 --spacing 1 --bits 40 --streams 1000 | tee build/model/ber.txt
 	$(PYTHON) -m coswake.model_plots ber build/model/ber.txt doc/ber.png
 
-# step against input power, model and extracted, from the runs of make model
+# step against input power (model and extracted) and the parameter table, from the runs of make model
+MODEL_RECORDS = $(MODEL_RUNS)/tt/model_parameters.json $(MODEL_RUNS)/slow_cold/model_parameters.json \
+	$(MODEL_RUNS)/fast_hot/model_parameters.json
 model-plots: install
-	$(PYTHON) -m coswake.model_plots steps doc/model_steps.png $(MODEL_RUNS)/tt/model_parameters.json \
-		$(MODEL_RUNS)/slow_cold/model_parameters.json $(MODEL_RUNS)/fast_hot/model_parameters.json
+	$(PYTHON) -m coswake.model_plots steps doc/model_steps.png $(MODEL_RECORDS)
+	$(PYTHON) -m coswake.model_plots table doc/model_parameters.rst $(MODEL_RECORDS)
 
 # the received 16-bit pattern at tt and -40 dBm, extracted core with the model beside it
 pattern-plot: install

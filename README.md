@@ -4,10 +4,12 @@ coswake is an always-on 433.92 MHz OOK wake-up receiver for a battery-powered
 sensor chip, built at transistor level on SKY130 (sky130_fd_pr devices,
 res_high_po loads) and simulated in ngspice. It draws 12.9 uW at the typical
 corner, including its 1 uA bias current (power bench of the CI run, extracted
-core). A 16-bit wake pattern is planned from
--36 to -10 dBm at every corner and from -40 dBm at typical. The first 8 bits of
-the pattern are received on transistors now, with the detector pair and the first
-gain stage drawn in layout and simulated from their extracted netlists.
+core). It receives the 16-bit wake pattern from -36 to -10 dBm at every corner and
+from -40 dBm at typical. The sign-off receives the pattern's first byte on the
+transistors at every corner and sample, with the detector pair and the first gain
+stage drawn in layout and simulated from their extracted netlists, and the whole
+pattern on an envelope model whose parameters come from block runs at the same
+corner. The datasheet is `doc/datasheet.rst`.
 
 A source-follower detector turns the carrier's envelope into a baseband step, and
 a matched replica detector gives the reference. Two resistor-loaded differential
@@ -61,17 +63,17 @@ SPICE, and each run's netlist holds the extracted core.
 | noise | at most 60 uV rms | 53.6 uV rms | fast_hot | noise `fast_hot` | extracted core |
 | power | at most 40 uW, tt | 12.9 uW | | power `tt` | extracted core |
 | supply_edges (own row) | 0 dout edges | 0 at every corner | | supply, 3 runs | extracted core |
-| model_agreement | at most 1.5 dB | not measured | | | no envelope model yet |
-| pattern_model | 0 bit errors | not measured | | | no envelope model yet |
-| pattern_model_typical | 0 bit errors | not measured | | | no envelope model yet |
+| model_agreement | at most 1.5 dB | 0.54 dB | fast_hot, -10 dBm | model, 3 runs | model against extracted core |
+| pattern_model | 0 bit errors, -36 to -10 dBm | 0 at every corner | | model, 3 runs | model |
+| pattern_model_typical | 0 bit errors, -40 to -10 dBm, tt | 0 | | model `tt` | model |
 | segment_minus43 (stretch) | 0 bit errors at -43 dBm, tt | 0 | | rx `tt_pin_dbm_-43` | extracted core |
-| ber_model (stretch) | at most 1e-3 at -40 dBm | not measured | | | no envelope model yet |
+| ber_model (stretch) | at most 1e-3 at -40 dBm | no error in 10,000 bits at any corner, 3e-4 (95% bound) | | model, 3 runs | model |
 
-`signoff run signoff/coswake.toml` ends in SIGNOFF OPEN. The three model rows fail
-because the envelope model does not exist yet, and they stand in `signoff/pending`
-with the other parts of the specification still to be built. The two drawn cells
-end in SIGNOFF PASS in their own configurations (`signoff/cw_detpair.toml`,
-`signoff/cw_gain1.toml`). Both planted faults are caught (see Planted faults).
+Every row of `signoff/coswake.toml` is met. The run still ends in SIGNOFF OPEN,
+because the wake-pattern correlator and its logic are not built and stand in
+`signoff/pending`. The two drawn cells end in SIGNOFF PASS in their own
+configurations (`signoff/cw_detpair.toml`, `signoff/cw_gain1.toml`). All three
+planted faults are caught (see Planted faults).
 
 With nominal devices at the typical corner the receiver reads as follows (same CI
 run unless the run column says otherwise, extracted core).
@@ -125,16 +127,6 @@ the detector level about 21 mV lower than without the filter. With a steady
 -36 dBm carrier the same step at tt left dout high, with no edge, and moved the
 difference by +0.44 and -0.36 mV (`make supply-carrier`, schematic of the design
 with the 75 pF filter of the first fix, run once outside CI).
-
-### Gate stress
-
-At -10 dBm the signal gate peaks at 2.66 V at tt and 2.87 V at fast_hot (0.89 V
-above its 1.98 V supply), from `gate_peak_v` of the rx runs at -10 dBm in the CI
-run. The terminal voltages stay inside the 1.8 V devices' rating except gate to
-bulk: at -10 dBm at fast_hot Vgs stays within +0.87 and -0.91 V and Vgd within
-0.88 V, and only the gate-to-bulk voltage reaches 2.86 V, across an inverted
-channel (a review run on the first-cut schematic, not repeated since). No row of
-the specification covers this. An input limiter is a candidate for a later mode.
 
 ### Crossings
 
@@ -197,46 +189,40 @@ which is within 0.3% of 1/160, reads the mean 3.6% below the deck. A tighter
 reltol of 6e-5 brings that to 2.6% but makes one rx run 172 s, over the 150 s that
 the CI budget allows, so the deck stays at 1e-4.
 
-## Pins
+## Pins, board network and stress
 
-| pin | kind | description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | analog input | 1 uA drawn from vdd by the board. The pin sits at 1.015 V. |
-| rf_in | RF input | signal detector gate, returned to rf_bias by the board's choke |
-| rf_bias | analog output | DC return for the matching network, 29.8 mV below vdd at code 32 (23.8 mV across Rf, the rest across Rg), decoupled on chip by a 5.3 pF MIM capacitor |
-| trim0 to trim5 | digital input | static trim code, trim5 is the MSB. A higher code raises the decision point, and code 32 gives no correction. |
-| dout | digital output | received data, high while the carrier is on |
-
-The pin voltages are the operating point of the power bench at tt with code 32
-(extracted core, the CI run's `power/tt/run.sp` with an `op` in place of its
-transient). The detector outputs then sit at 1.2445 V.
-
-### Board network
-
-Every figure above assumes this network between the 50 ohm antenna port and the
-pins (`benches/board.sp`).
-
-| part | value | between |
-|---|---|---|
-| block capacitor | 10 pF | port and the match node |
-| series inductor | 270 nH, Q of 10 at 433.92 MHz | match node and rf_in |
-| choke | 680 nH, Q of 10 | match node and rf_bias (vtest in series, 0 V in use) |
-| pad and package | 0.3 pF | rf_in to vss |
-| bias current | 1 uA | vdd into ibias |
-| dout load | one sky130_fd_sc_hd__inv_1 | dout |
-
-The network gives 21.2 dB of passive gain at 433.92 MHz (an AC run of the fixture
-with the first cut's detector gate, schematic). The board's block capacitor and
-pad set only the signal gate's own settling (about 450 ns, worked out in the
-design review, finding R13), which
-the 3.1 us filter keeps out of the difference. The figures were run with this
-network only.
+The pins, the board network that every figure assumes, the default conditions and
+the gate stress at -10 dBm are in the datasheet, `doc/datasheet.rst`.
 
 No block has a feedback loop that needs a stability run. The gain stages are open
 loop with resistor loads, and the comparator's positive feedback is its
 hysteresis. Every bias is mirrored from the board's 1 uA, and the supply filter is
 a passive RC, so no block is self-biased and there is no start-up state to show.
+
+## Envelope model
+
+The model (`coswake/model.py`) carries the 16-bit pattern at every level and the
+error rate, which a transistor run in CI can't. The carrier amplitude at the gate
+comes from the board's AC gain, the detector's step from five burst runs of the
+detector pair, gain1 and gain2 from their DC transfer curves and poles in the
+receiver, the comparator from its two trips, and the noise from `.noise` referred
+to the detector output. The sign-off bench `model` (`coswake/model_bench.py`)
+makes all of those block runs at its corner, writes them to
+`model_parameters.json` and runs the model from that file. It also sends the
+receiver itself four short bursts and compares the detector steps.
+
+| corner | agreement, worst of -40, -30, -20, -10 dBm | pattern errors, -40 to -10 dBm | errors at -40 dBm | bench time |
+|---|---|---|---|---|
+| tt | -0.39 dB at -10 dBm | 0 | 0 in 10,000 bits | 83 s |
+| slow_cold | -0.32 dB at -10 dBm | 0 | 0 in 10,000 bits | 83 s |
+| fast_hot | -0.54 dB at -10 dBm | 0 | 0 in 10,000 bits | 84 s |
+
+These are the runs of `make model` (extracted core, nominal devices). On the
+transistors the whole pattern is read without error at tt and -40 dBm and at
+slow_cold and -36 dBm (`make pattern`, 278 and 263 s of transient). The model's
+error rate drops from every one lost to no error in 40,000 bits within 1 dB,
+between -45 and -44 dBm at tt (`make ber`). The datasheet has the parameters at
+each corner, the agreement at every level and the plots.
 
 ## Planted faults
 
@@ -244,6 +230,7 @@ a passive RC, so no block is self-biased and there is no start-up state to show.
 |---|---|---|
 | `tests/faults/gain2_drain_gate_swapped.patch` | gain2's XM2 with its drain and gate nets swapped, so it draws current from g1n and starves gain1's device on that side | cmrr_dc, every corner and sample (checked by hand on a patched copy, schematic: 0.05 to 10.2 dB against at least 84 dB clean) |
 | `tests/faults/gain1_crossed_drains.patch` | two entries of gain1's strip net list swapped in `layout/core.py`, so two of the pair's fingers drain into the wrong output | lvs of cw_gain1 |
+| `tests/faults/gain2_loads_short.patch` | gain2's loads written at l=15 instead of l=300, so its gain falls to about 0.4 and the comparator's hysteresis reaches the detector output 18 times wider | pattern_model at every corner (112 errors at each on a patched copy: dout stays high after the first one) |
 
 A netlist fault in cw_bias's cascode string was tried first. No slip there failed a
 cmrr row, because the input pair's own drain-conductance mismatch limits the DC
@@ -282,6 +269,12 @@ make check   # the tests, the GDS and the whole sign-off run on every configurat
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/coswake.toml` |
 | `make tables`, `make sizing` | rebuild the gm/ID tables from the kit, print every device's sizing |
 | `make plots` | draws `doc/rx_segment.png` from the trace of an rx run (`make plots RX_RUN=folder` takes another run's) |
+| `make model` | the model bench at the three corners, with its block runs and figures |
+| `make model-plots` | the step against input power and the parameter table of the datasheet, from the runs of `make model` |
+| `make ber` | the error rate on the model from -46 to -36 dBm at every corner, 40,000 bits a level |
+| `make pattern`, `make pattern-plot` | the 16-bit pattern on the extracted core at tt and -40 dBm and at slow_cold and -36 dBm (about 5 minutes each), and its plot |
+| `make datasheet` | the characteristics table and the sign-off plots of the datasheet from a sign-off run (`SIGNOFF_RUN=folder`) |
+| `make supply-current` | the power bench at -20, 27 and 85 C at every corner, and its plot |
 
 ## What is where
 
@@ -289,19 +282,19 @@ make check   # the tests, the GDS and the whole sign-off run on every configurat
 |---|---|
 | `cells/` | one hand-written subcircuit per block, and `coswake.sp`, the top level with estimated wire loads. `cw_trimdac.sp` is written by `gen_trimdac.py`. |
 | `layout/` | `core.py`, which draws cw_detpair and cw_gain1, and `plot.py`, which draws the picture |
-| `benches/` | plain ngspice testbenches: `rx`, `offset`, `cmrr`, `noise`, `power`, `supply`, the two cell benches, `gain1_tail`, and the board network and fixture they share |
-| `coswake/` | the Python package: gm/ID tables and sizing, the measurements, the trim search, and the drivers of the rx, offset and supply benches |
+| `benches/` | plain ngspice testbenches: `rx`, `offset`, `cmrr`, `noise`, `power`, `supply`, the model's `model` and `model_detector`, the two cell benches, `gain1_tail`, and the board network and fixture they share |
+| `coswake/` | the Python package: gm/ID tables and sizing, the measurements, the trim search, the drivers of the rx, offset and supply benches, the envelope model and its bench, and the datasheet's tables and plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/`, `design/` | configurations outside the sign-off: the crossing corners, and the schematic-only tail target |
 | `tests/` | pytest cases of the package, the planted faults in `tests/faults/`, inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failures, the crossings table and the plots |
+| `doc/` | the datasheet, the design review table, the design failures, the crossings table and the plots |
 
 ## How the benches work
 
 The rx, offset and supply benches run the trim search of the specification at
-27 C and 1.8 V: vtest, in series with the matching network's choke, sweeps the
-signal gate from -25 mV to +25 mV and back, the decision point is read from both
-trips of dout relative to the no-signal difference at the same code, and a
+27 C and 1.8 V: vtest, in series with the matching network's choke, moves the
+signal gate, the decision point is read from both trips of dout relative to the
+no-signal difference at the same code, and a
 successive approximation with a final check of the neighbouring code picks the
 code nearest +2.0 mV. The rx bench then runs the 8-bit segment 10110001 (the
 first byte of the wake pattern 0xB1E4) at 250 kb/s at the corner's own supply and
@@ -309,6 +302,16 @@ temperature with the code held, reads each bit at 0.75 of its period, and counts
 every extra edge of dout as an error. These benches load the deck once into
 ngspice's shared library, so the mismatch sample holds across the search and the
 transient.
+
+Each decision point first sweeps vtest from -25 to +25 mV in 1 mV steps, which
+gives the no-signal difference and brackets the rising trip. Two sweeps at 50 uV,
+on the grid of a full sweep, then run up and down through a window 3 mV beyond the
+bracket, each starting outside the hysteresis band. Should a window fail its
+checks, the code is measured again with the full 1001-point sweeps both ways. A
+new code at the same supply and temperature is set on the trim sources without a
+reset, which reads the netlist again. Against the full sweeps both ways, the
+offset bench's figures at the three corners agree within 0.00002 mV, and one
+offset run at tt takes 13.9 s instead of 38.1 s (farm-bench).
 
 The cmrr bench places the cells one by one as the top level does and gives the
 detector pair its own supply source, vdet. The common mode is driven from vdet, so
