@@ -130,7 +130,8 @@ layout-plot: gds
 
 # every configuration in signoff/, each run to its end before the result is given
 signoff: install gds
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+		echo "signoff/pending, the parts of the specification not built or met yet:"; cat signoff/pending; exit $$status
 
 check: test signoff
 

@@ -285,7 +285,11 @@ def table(folder, rows, config):
             extracted, cells = run_cells(folder / "spec" / bench_of(spec) / run.folder)
             labels.add(netlist_label(extracted, drawn))
             schematic_cells |= cells - extracted
-        summaries.append(summarize(runs, spec, " and ".join(sorted(labels))))
+        label = " and ".join(sorted(labels))
+        # the model bench's figures come from the envelope model, whose block runs use the netlist
+        if bench_of(spec) == "model":
+            label = f"model, block runs on the {label}"
+        summaries.append(summarize(runs, spec, label))
     return summaries, schematic_cells
 
 

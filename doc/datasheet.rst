@@ -11,12 +11,13 @@ per part at 27 C and 1.8 V, sets the decision point 2.0 mV above the detector's
 no-signal level. The receiver draws about 7.2 uA from a 1.8 V supply, including
 the 1 uA bias current that the board supplies.
 
-Unless a figure names another run, it is from the CI run, which is
-``signoff run signoff/coswake.toml`` on commit f169bef with its output in
-``/work/ci2/build/signoff/coswake``. Every run there simulates the extracted core
-(cw_detpair and cw_gain1 from their drawn layout, C-only extraction) with the
-other cells from their schematics. The design has not changed since that commit,
-so the runs named below with ``signoff sim`` simulate the same netlists.
+Unless a figure names another run, it is from the CI run, which is ``.ci/run``
+(``signoff run`` on every configuration in ``signoff/``) in a fresh clone at commit
+bb03906, with its output in that clone's ``build/signoff/coswake``. Every run
+there simulates the extracted core (cw_detpair and cw_gain1 from their drawn
+layout, C-only extraction) with the other cells from their schematics. The
+circuits have not changed since that commit, so the runs named below with
+``signoff sim`` and ``make`` simulate the same netlists.
 
 Block diagram
 -------------

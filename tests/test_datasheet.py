@@ -178,3 +178,30 @@ def test_power_log_without_figure_fails(tmp_path):
     path = write(tmp_path / "run.log", "supply_a = -7.16e-06 from= 1e-05 to= 2e-05\nsupply_v = 1.8\n")
     with pytest.raises(measure.MeasurementError, match="lacks supply_uw"):
         datasheet.read_power_log(path)
+
+
+def test_model_rows_say_model(tmp_path):
+    values = VALUES + "model_agreement,tt,0.39,dB,schematic\nmodel_agreement,fast_hot,0.54,dB,schematic\n"
+    write(tmp_path / "signoff" / "dut.limits.toml", LIMITS + """
+[[spec]]
+name = "model_agreement"
+figure = "model.agreement_db"
+max = 1.5
+unit = "dB"
+""")
+    config = write(tmp_path / "signoff" / "dut.toml", CONFIG + """
+[[bench]]
+name = "model"
+command = "python3 -m coswake.model_bench"
+cell = ["cw_detpair", "cw_bias"]
+""")
+    folder = tmp_path / "run"
+    write(folder / "spec" / "values.csv", values)
+    benches = {"noise": "noise", "offset_trimmed": "offset", "supply_edges": "supply", "model_agreement": "model"}
+    for run in datasheet.read_values(folder / "spec" / "values.csv"):
+        write(folder / "spec" / benches[run.row] / run.folder / "cells.spice", CELLS)
+    rows = datasheet.by_row(datasheet.read_values(folder / "spec" / "values.csv"))
+    summaries, _ = datasheet.table(folder, rows, datasheet.read_config(config))
+    labels = {summary.row: summary.netlist for summary in summaries}
+    assert labels["model_agreement"] == "model, block runs on the extracted core"
+    assert labels["noise"] == "extracted core"
