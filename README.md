@@ -39,8 +39,10 @@ step reaches both detector gates alike whatever the board hangs on rf_bias.
 
 ## Results
 
-Every row of the specification that has a bench was run in one CI run (`.ci/run`
-in a fresh clone, `signoff run` on every configuration in `signoff/`). The run
+Every row of the specification was run in one CI run (`.ci/run` in a fresh clone
+at commit bb03906, `signoff run` on every configuration in `signoff/`). The
+datasheet (`doc/datasheet.rst`) gives the minimum, typical and maximum of each row
+over the corners and samples, and its plots. The run
 column names the bench and its folder under `build/signoff/coswake/spec/`, and
 the worst case is the corner and mismatch sample that set the figure. Every
 bench simulates the extracted cw_detpair and cw_gain1 (C-only extraction, with
@@ -178,8 +180,9 @@ so the simulated receiver holds 106.
 
 | figure | value |
 |---|---|
-| one rx run alone, tt, -40 dBm, trim and transient | 149 s wall, 150 s CPU (`farm-bench -n 1 -- signoff sim signoff/coswake.toml rx --corner tt --samples 0 --at pin_dbm=-40`) |
-| whole `.ci/run` on 8 cores | 25.8 minutes wall, 188 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME) |
+| one rx run alone, tt, -40 dBm, trim and transient | 137 s wall and CPU, trim 4.0 s, transient 130.1 s (`farm-bench -n 1 -- signoff sim signoff/coswake.toml rx --corner tt --samples 0 --at pin_dbm=-40`) |
+| one model run alone, tt | 82 s wall, 83 s CPU (`farm-bench -n 1 -- signoff sim signoff/coswake.toml model --corner tt --samples 0`) |
+| whole `.ci/run` on 8 cores | 20.5 minutes wall, 146 CPU-minutes at commit bb03906 (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME) |
 
 The rx transient has no maximum step and runs at reltol 1e-4. Over the first 9 us
 at tt and -40 dBm (`make rx-step-check`) it reads the largest detector change 2.0%
