@@ -13,7 +13,7 @@ import time
 
 import numpy as np
 
-from coswake import bench, measure, model
+from coswake import bench, measure, model, post
 from coswake.ngspice import SimulationError
 
 # five gate amplitudes of the detector law
@@ -170,8 +170,7 @@ def receiver_runs(ng, root, workdir):
     ng.command("ac dec 20 500 600k")
     gain_frequency = np.real(ng.vector("frequency"))
     chain = np.abs(difference(ng, RX_G2) / difference(ng, RX_DET))
-    ratio = np.exp(np.interp(np.log(noise_frequency), np.log(gain_frequency), np.log(chain)))
-    density = output / ratio
+    density = output / post.chain_gain_at(noise_frequency, gain_frequency, chain)
     ng.command("alterparam vtest_ac = 0")
     ng.command("reset")
     print(f"chain: gain1 {np.interp(idle + 2e-3, first_in, np.gradient(first_out, first_in)):.2f} "

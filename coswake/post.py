@@ -133,9 +133,14 @@ def referred_noise(folder):
     if gain[0, 0] > freq[0] * 1.001 or gain[-1, 0] < freq[-1] * 0.999:
         raise measure.MeasurementError("the gain run does not span the noise run")
     ratio_at_gain = np.hypot(gain[:, 1], gain[:, 2]) / np.hypot(gain[:, 3], gain[:, 4])
-    ratio = np.exp(np.interp(np.log(freq), np.log(gain[:, 0]), np.log(ratio_at_gain)))
+    ratio = chain_gain_at(freq, gain[:, 0], ratio_at_gain)
     rms = measure.integrated_noise(freq, density, *NOISE_BAND, gain=ratio)
     return freq, density, ratio, rms
+
+
+def chain_gain_at(freq, gain_freq, gain):
+    """The chain gain of an AC run carried onto the frequencies of a .noise run, in log-log."""
+    return np.exp(np.interp(np.log(freq), np.log(gain_freq), np.log(gain)))
 
 
 def noise(folder):

@@ -8,8 +8,9 @@ envelope with a source follower, and compares the result against a matched
 replica detector. Two resistor-loaded differential stages and a comparator with
 hysteresis turn the difference into data on dout. A 6-bit trim code, found once
 per part at 27 C and 1.8 V, sets the decision point 2.0 mV above the detector's
-no-signal level. The receiver draws about 7.2 uA from a 1.8 V supply, including
-the 1 uA bias current that the board supplies.
+no-signal level. The receiver draws 7.16 uA from a 1.8 V supply at tt and 27 C,
+including the 1 uA bias current that the board supplies (power bench of ``make
+supply-current``, extracted core).
 
 Unless a figure names another run, it is from the CI run, which is ``.ci/run``
 (``signoff run`` on every configuration in ``signoff/``) in a fresh clone at commit
