@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coswake.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables sizing test rx rx-step-check rx-step-check-levels supply-carrier gate-stress pattern gain1-tail crossings plots datasheet supply-current model ber false-wakes model-plots pattern-plot gds layout-plot flow correlator-plot check signoff clean
+.PHONY: all install extracted layout redraw tables sizing test rx rx-step-check rx-step-check-levels supply-carrier gate-stress pattern gain1-tail crossings plots datasheet supply-current model ber false-wakes model-plots pattern-plot gds layout-plot flow correlator-plot check signoff clean
 
 all: install
 
@@ -22,7 +22,7 @@ test: install
 	$(PYTHON) -m pytest -q tests
 
 # the receiver at typical from -40 dBm, printing the segment it received
-rx: install gds
+rx: install extracted
 	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40
 	@grep -h "reads\|bit_errors\|trim_code\|gate_peak" build/signoff/coswake.sim.rx/spec/rx/*/command.log
 
@@ -54,20 +54,20 @@ rx-step-check-levels: rx
 SUPPLY_RUN := build/signoff/coswake.sim.supply/spec/supply/tt
 SUPPLY_ENV = SIGNOFF_HEADER=$(SUPPLY_RUN)/header.spice SIGNOFF_NETLIST=$(SUPPLY_RUN)/cells.spice \
 	SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SPICE_USERINIT_DIR=build/signoff/coswake.sim.supply/spice
-supply-carrier: install gds
+supply-carrier: install extracted
 	signoff sim $(CONFIG) supply --corner tt --samples 0
 	mkdir -p build/supply-carrier
 	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
 
 # the signal follower's terminal voltages with a steady -10 dBm carrier, extracted core, every corner
-gate-stress: install gds
+gate-stress: install extracted
 	signoff sim design/coswake.toml gate_stress --corner tt,slow_cold,fast_hot --samples 0 -j 3
 
 # the whole 16-bit wake pattern on the extracted core with the correlator co-simulated,
 # tt from -40 dBm and slow_cold from -36 dBm (the rx runs with nominal devices)
 PATTERN_DIR := build/pattern
 PATTERN_TT := $(PATTERN_DIR)/rx_tt/spec/rx/tt_pin_dbm_-40.0
-pattern: install gds
+pattern: install extracted
 	signoff sim $(CONFIG) rx --corner tt --samples 0 --at pin_dbm=-40 --out $(PATTERN_DIR)/rx_tt
 	signoff sim $(CONFIG) rx --corner slow_cold --samples 0 --at pin_dbm=-36 --out $(PATTERN_DIR)/rx_slow_cold
 	@grep -h "pattern reads\|wake" $(PATTERN_DIR)/rx_*/spec/rx/*/command.log
@@ -79,7 +79,7 @@ gain1-tail:
 	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^point" $(TAIL_RUNS)/$$corner/run.log; done
 
 # each block's shortest bench once at every crossing corner, printed as one table
-crossings: install gds
+crossings: install extracted
 	$(PYTHON) -m coswake.crossings crossings/coswake.toml
 
 # the received segment of an rx run (by default the one of make rx) as doc/rx_segment.png
@@ -95,14 +95,14 @@ datasheet: install
 
 # idle supply current at -20, 27 and 85 C at each corner's own supply, nominal devices
 SUPPLY_SWEEP := build/signoff/supply-current
-supply-current: install gds
+supply-current: install extracted
 	signoff sim $(CONFIG) power --corner tt,slow_cold,fast_hot --samples 0 --at temp=-20,27,85 -j 2 \
 		--out $(SUPPLY_SWEEP)
 	$(PYTHON) -m coswake.datasheet --supply $(SUPPLY_SWEEP) doc
 
 # the model bench at every corner: block runs, the model's figures and its parameter records
 MODEL_RUNS := build/signoff/coswake.sim.model/spec/model
-model: install gds
+model: install extracted
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3
 	@for corner in tt slow_cold fast_hot; do echo $$corner; grep -h "^step at\|^agreement\|^pattern_\|^error rate\|^timing" $(MODEL_RUNS)/$$corner/command.log; done
 
@@ -137,11 +137,36 @@ pattern-plot: install
 		$(MODEL_RUNS)/tt/model_parameters.json -40 doc/pattern.png \
 		--title "16-bit wake pattern 0xB1E4 at -40 dBm, tt: make pattern (extracted core) and make model"
 
-# drawn core cells into build/gds
-gds: install
-	$(PYTHON) layout/core.py build/gds
+# drawn cells: one script each into build/gds, and signoff's extraction of each folded
+# into build/extracted/CELL.folded.spice, the netlist that every configuration simulates
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/cw_*.py))
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+FOLDED := $(LAYOUT_CELLS:%=build/extracted/%.folded.spice)
 
-# both drawn cells side by side as doc/layout.png
+build/gds/%.gds: layout/%.py layout/kit.py | install
+	$(PYTHON) layout/$*.py build/gds
+
+build/gds/cw_gain1.gds: layout/cw_detpair.py
+
+build/extracted/%.folded.spice: build/gds/%.gds cells/%.sp signoff/%.toml coswake/fold.py
+	$(PYTHON) -m coswake.fold signoff/$*.toml $*
+
+gds: $(GDS)
+
+extracted: $(FOLDED)
+
+# every cell drawn and extracted again whatever the file times, before a sign-off run
+# and in the build of every fault that changes a layout script
+layout: install
+	rm -rf build/gds build/extracted
+	$(MAKE) extracted
+
+# every cell drawn again with no extraction left, for a fault that LVS must refuse
+redraw: install
+	rm -rf build/gds build/extracted
+	$(MAKE) gds
+
+# the drawn cells side by side as doc/layout.png
 layout-plot: gds
 	$(PYTHON) layout/plot.py build/gds doc/layout.png
 
@@ -157,7 +182,7 @@ correlator-plot:
 		-rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=doc/correlator.png
 
 # every configuration in signoff/, each run to its end before the result is given
-signoff: install gds
+signoff: install layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 		echo "signoff/pending, the parts of the specification not built or met yet:"; cat signoff/pending; exit $$status
 

@@ -1,24 +1,19 @@
-import importlib.util
 import pathlib
+import sys
 
 import numpy as np
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "core.py"
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+
+import cw_detpair  # noqa: E402
+import cw_gain1  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def core():
-    spec = importlib.util.spec_from_file_location("core", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.fixture(scope="module")
-def cells(core):
-    pair = core.detpair()
-    return pair, core.gain1(core.port_heights(pair))
+def cells():
+    pair = cw_detpair.detpair()
+    return pair, cw_gain1.gain1(cw_detpair.port_heights(pair))
 
 
 def test_every_vertex_is_on_the_grid(cells):
