@@ -147,6 +147,7 @@ build/gds/%.gds: layout/%.py layout/kit.py | install
 	$(PYTHON) layout/$*.py build/gds
 
 build/gds/cw_gain1.gds: layout/cw_detpair.py
+build/gds/cw_trimdac.gds: cells/gen_trimdac.py
 
 build/extracted/%.folded.spice: build/gds/%.gds cells/%.sp signoff/%.toml coswake/fold.py
 	$(PYTHON) -m coswake.fold signoff/$*.toml $*

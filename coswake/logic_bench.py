@@ -37,6 +37,14 @@ LONGEST_RUN = 4
 # outside.
 LATENCY = (-0.25 * model.BIT_PERIOD, 0.75 * model.BIT_PERIOD)
 
+# The clock limits bind the whole stream, so bits sent just before the pattern count
+# too. One preamble leaves four ones in a row through the pattern's first bit, the
+# other 7 bits from its last rising edge to that bit. The last two break the run rule
+# alone, with runs of 5 and 6. No window before the pattern's end comes within 3 bits
+# of the pattern.
+BOUNDARY_PREAMBLES = {"run": "1100100111", "gap": "1101000000"}
+OVER_PREAMBLES = {"run of 5": "1100101111", "run of 6": "1100011111"}
+
 SWEEP_LEVELS = model.levels_dbm(-46, -10)
 STRONG_LEVEL = -30.0
 HIGH_LEVEL = -10.0
@@ -331,6 +339,63 @@ def limit_streams(levels):
     return streams
 
 
+def boundary(preamble, pattern=PATTERN):
+    """The run of ones through the pattern's first bit and the gap across its start, with preamble sent just before it.
+
+    The gap runs from the last rising edge of the preamble to the first one in the pattern.
+    """
+    bits = list(preamble) + bits_of(pattern)
+    start = len(preamble)
+    run = 0
+    if bits[start]:
+        first = start
+        while first > 0 and bits[first - 1]:
+            first -= 1
+        last = start
+        while last + 1 < len(bits) and bits[last + 1]:
+            last += 1
+        run = last - first + 1
+    edges = rising_edges(bits)
+    before = [edge for edge in edges if edge < start]
+    after = [edge for edge in edges if edge >= start]
+    gap = after[0] - before[-1] if before and after else None
+    return run, gap
+
+
+def preamble_bits(text):
+    if not text or set(text) - {"0", "1"}:
+        raise BenchError(f"a preamble is a string of 0 and 1, not {text!r}")
+    return [int(bit) for bit in text]
+
+
+def boundary_streams(levels, preambles, over_limit=False):
+    """The pattern after each preamble, at every level, clock error and phase.
+
+    The ideal correlator must wake on the pattern's last bit alone at every
+    max_errors, and the whole stream must keep to the clock limits, or break them
+    where over_limit is set.
+    """
+    streams = []
+    for name, text in preambles.items():
+        preamble = preamble_bits(text)
+        bits = preamble + bits_of(PATTERN) + [0] * TAIL_BITS
+        last = len(preamble) + PATTERN_BITS - 1
+        run, gap = boundary(preamble)
+        if not over_limit and run != LONGEST_RUN and gap != LONGEST_GAP:
+            raise BenchError(f"the {name} preamble leaves the stream short of both clock limits at the pattern")
+        if within_limits(bits) == over_limit:
+            raise BenchError(f"the stream after the {name} preamble is {'within' if over_limit else 'beyond'} "
+                             "the clock limits")
+        if ideal_matches(bits, PATTERN, max(RANDOM_MAX_ERRORS)) != [last]:
+            raise BenchError(f"the {name} preamble matches the pattern before the pattern's last bit")
+        for level in levels:
+            for error in CLOCK_ERRORS:
+                for phase in range(PHASES):
+                    streams.append(Stream(f"boundary {name}", list(bits), level, clock_error=error, phase=phase,
+                                          judged_bits=last + 1, may_miss=True, last_bit=last))
+    return streams
+
+
 def control_streams():
     """clear and rst_n against a running pattern, each scenario at every clock and four phases."""
     pattern = bits_of(PATTERN)
@@ -528,6 +593,20 @@ def describe(name, streams, results):
           f"{sum(results.counted.values())} wakes{delay_text}", flush=True)
 
 
+def describe_boundary(streams, results, preambles, levels, note):
+    """One line for each preamble and level, in the order of boundary_streams."""
+    size = len(CLOCK_ERRORS) * PHASES
+    keys = [(name, level) for name in preambles for level in levels]
+    if len(streams) != size * len(keys):
+        raise BenchError(f"{len(streams)} streams after preambles, not {size} for each of {len(keys)}")
+    for index, ((name, level), part) in enumerate(zip(keys, split(results, [size] * len(keys)))):
+        group = streams[index * size:(index + 1) * size]
+        lost = sum(1 for stream in group if stream.model_errors)
+        lost_text = f", model lost bits in {lost}" if lost else ""
+        describe(f"pattern after the {name} preamble {preambles[name]} at {level:g} dBm ({note}{lost_text})",
+                 group, part)
+
+
 def start_testbench(compiled, workdir, name, streams):
     """Write the stimulus and start Icarus on it; finish_testbench waits for the result."""
     path = pathlib.Path(workdir) / f"{name}.txt"
@@ -600,10 +679,21 @@ def logic(parameters, workdir, root):
         run_model(parameters, limits_low, SEED + 200)
     for stream in limits_low:
         expect(stream)
-    second = limits_low + controls + random_runs
-    second_results = finish_testbench(start_testbench(compiled, workdir, "second", second))
-    limit_low_results, control_results, random_results = split(second_results,
-                                                               [len(limits_low), len(controls), len(random_runs)])
+    # the pattern after preambles at the clock limits and beyond, at the same two levels
+    boundary_levels = sorted({HIGH_LEVEL, lowest} - {None}, reverse=True)
+    boundaries = boundary_streams(boundary_levels, BOUNDARY_PREAMBLES)
+    overs = boundary_streams(boundary_levels, OVER_PREAMBLES, over_limit=True)
+    run_model(parameters, boundaries + overs, SEED + 300)
+    for stream in boundaries + overs:
+        expect(stream)
+
+    # Streams beyond the limits run on their own, so their failures are only printed.
+    second = limits_low + controls + random_runs + boundaries
+    second_run = start_testbench(compiled, workdir, "second", second)
+    over_results = finish_testbench(start_testbench(compiled, workdir, "over", overs))
+    second_results = finish_testbench(second_run)
+    limit_low_results, control_results, random_results, boundary_results = split(
+        second_results, [len(limits_low), len(controls), len(random_runs), len(boundaries)])
 
     # results by case
     describe("pattern from -46 to -10 dBm", sweep, sweep_results)
@@ -618,6 +708,8 @@ def logic(parameters, workdir, root):
     describe(f"pattern {LIMIT_PATTERN:#06x} at {HIGH_LEVEL:g} dBm", limits_high, limit_high_results)
     if lowest is not None:
         describe(f"pattern {LIMIT_PATTERN:#06x} at {lowest:g} dBm", limits_low, limit_low_results)
+    describe_boundary(boundaries, boundary_results, BOUNDARY_PREAMBLES, boundary_levels, "at the limits")
+    describe_boundary(overs, over_results, OVER_PREAMBLES, boundary_levels, "beyond the limits, not judged")
     describe("clear and reset", controls, control_results)
     describe(f"random data, {len(random)} streams of {RANDOM_BITS} bits at each max_errors", random_runs,
              random_results)

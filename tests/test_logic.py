@@ -268,3 +268,59 @@ def test_compile_error_fails(tmp_path):
     (root / lb.RTL).write_text("module cw_correlator(input logic clk) syntax error\n")
     with pytest.raises(lb.BenchError, match="iverilog failed"):
         lb.compile_testbench(root, tmp_path, lb.RESET_TESTBENCH, "reset.vvp")
+
+
+# the pattern after a preamble
+
+def test_boundary_preambles_sit_at_the_limits():
+    run = lb.preamble_bits(lb.BOUNDARY_PREAMBLES["run"])
+    gap = lb.preamble_bits(lb.BOUNDARY_PREAMBLES["gap"])
+    assert lb.boundary(run) == (lb.LONGEST_RUN, 5)
+    assert lb.boundary(gap) == (1, lb.LONGEST_GAP)
+    for preamble in (run, gap):
+        assert lb.within_limits(preamble + word_bits(lb.PATTERN))
+
+
+def test_within_limits_sees_across_the_boundary():
+    over = lb.preamble_bits(lb.OVER_PREAMBLES["run of 5"])
+    assert lb.boundary(over) == (5, 6)
+    assert lb.within_limits(over) and lb.within_limits(word_bits(lb.PATTERN))
+    assert not lb.within_limits(over + word_bits(lb.PATTERN))
+    # one more zero after the gap preamble's last rising edge makes a gap of 8
+    longer = lb.preamble_bits(lb.BOUNDARY_PREAMBLES["gap"][1:] + "0")
+    assert lb.boundary(longer)[1] == 8
+    assert not lb.within_limits(longer + word_bits(lb.PATTERN))
+
+
+def test_boundary_streams_wake_on_the_last_bit_alone():
+    streams = lb.boundary_streams([-10.0], lb.BOUNDARY_PREAMBLES)
+    assert len(streams) == 2 * len(lb.CLOCK_ERRORS) * lb.PHASES
+    for stream in streams:
+        assert lb.within_limits(stream.bits)
+        assert stream.last_bit == 10 + lb.PATTERN_BITS - 1
+        for max_errors in range(4):
+            assert lb.ideal_matches(stream.bits, lb.PATTERN, max_errors) == [stream.last_bit]
+    overs = lb.boundary_streams([-10.0], lb.OVER_PREAMBLES, over_limit=True)
+    assert not any(lb.within_limits(stream.bits) for stream in overs)
+
+
+def test_boundary_streams_refuse_a_wrong_preamble():
+    with pytest.raises(lb.BenchError, match="clock limits"):
+        lb.boundary_streams([-10.0], {"over": lb.OVER_PREAMBLES["run of 5"]})
+    with pytest.raises(lb.BenchError, match="clock limits"):
+        lb.boundary_streams([-10.0], {"run": lb.BOUNDARY_PREAMBLES["run"]}, over_limit=True)
+    with pytest.raises(lb.BenchError, match="short of both"):
+        lb.boundary_streams([-10.0], {"short": "1100100011"})
+    # a preamble that holds the pattern itself wakes before the pattern's last bit
+    with pytest.raises(lb.BenchError, match="before the pattern's last bit"):
+        lb.boundary_streams([-10.0], {"early": f"{lb.PATTERN:016b}0111"})
+    with pytest.raises(lb.BenchError, match="0 and 1"):
+        lb.preamble_bits("11x0")
+
+
+def test_testbench_wakes_once_after_each_boundary_preamble(tmp_path):
+    streams = [ideal_stream(lb.preamble_bits(text) + word_bits(lb.PATTERN) + [0, 0, 0])
+               for text in lb.BOUNDARY_PREAMBLES.values()]
+    results = run_testbench(ROOT, tmp_path, streams)
+    assert results.failures == []
+    assert results.counted == {1: 1, 2: 1}
