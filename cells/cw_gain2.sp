@@ -6,8 +6,21 @@ XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.5
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 20 um2, 0.25 mV offset sigma referred to the gain1 input
 
 * loads
-XR1 vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm for a gain near 7
-XR2 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm for a gain near 7
+* Each 300 kohm load is drawn as six straight segments joined by metal, and every
+* segment extracts as its own resistor with its own end effects, so the schematic
+* lists the same six segments.
+XR1 vdd loadn1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR2 loadn1 loadn2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR3 loadn2 loadn3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR4 loadn3 loadn4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR5 loadn4 loadn5 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR6 loadn5 outn vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR7 vdd loadp1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR8 loadp1 loadp2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR9 loadp2 loadp3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR10 loadp3 loadp4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR11 loadp4 loadp5 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
+XR12 loadp5 outp vss sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six 50 um segments, 300 kohm for a gain near 7
 
 * tail
 XM3 tail vbnc sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode, 2 um per uA

@@ -178,7 +178,7 @@ def netlist_label(extracted, drawn):
     if not extracted:
         return "schematic"
     if extracted == drawn:
-        return "extracted core"
+        return "extracted layout"
     return "extracted " + ", ".join(sorted(extracted))
 
 
@@ -255,9 +255,10 @@ def characteristics(summaries, folder, command, drawn, schematic_cells):
     lines += ["",
               f"Minimum and maximum are taken over every corner and mismatch sample of the run in "
               f"``{folder}``. Typical is the tt run with nominal devices, and it is blank for a row "
-              "that is run on mismatch samples only. The extracted core is "
-              + " and ".join(sorted(drawn)) + " from their drawn layout, and the other cells ("
-              + ", ".join(sorted(schematic_cells)) + ") are simulated from their schematics.",
+              "that is run on mismatch samples only. The extracted layout is "
+              + ", ".join(sorted(drawn)) + ", each from its folded extraction"
+              + (", and the other cells (" + ", ".join(sorted(schematic_cells))
+                 + ") are simulated from their schematics." if schematic_cells else "."),
               ""]
     return "\n".join(lines)
 
@@ -323,7 +324,7 @@ def _save(plt, figure, out):
 
 
 def _title(text, folder):
-    return f"{text}, extracted core\nrun {folder}"
+    return f"{text}, extracted layout\nrun {folder}"
 
 
 def offset_samples(rows):
@@ -484,8 +485,8 @@ def supply_sweep(folder, drawn):
         if "temp" not in conditions or run.sample is not None:
             raise Error(f"power run {run.where} is not one temperature of a nominal sweep")
         extracted, _ = run_cells(folder / "spec" / "power" / run.folder)
-        if netlist_label(extracted, drawn) != "extracted core":
-            raise Error(f"power {run.where} did not simulate the extracted core")
+        if netlist_label(extracted, drawn) != "extracted layout":
+            raise Error(f"power {run.where} did not simulate the extracted layout")
         figures = read_power_log(folder / "spec" / "power" / run.folder / "run.log")
         if not math.isclose(figures["supply_uw"], run.value, rel_tol=1e-4):
             raise Error(f"power {run.where}: run.log gives {figures['supply_uw']} uW, values.csv {run.value}")
@@ -535,7 +536,7 @@ def supply_table(sweep, folder, command):
             lines.append(f"     - {current * 1e6:.3f} uA, {power * 1e6:.2f} uW")
     lines += ["",
               f"Idle supply current and power with the 1 uA bias, power bench in ``{folder}``, "
-              "nominal devices, extracted core.",
+              "nominal devices, extracted layout.",
               ""]
     return "\n".join(lines)
 

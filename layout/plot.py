@@ -25,7 +25,7 @@ STYLE = [
     ("capm", (89, 44), "#c71585"),
     ("met4", (71, 20), "#8b4513"),
 ]
-# rows of cells, left to right; cw_detpair and cw_gain1 abut as in the receiver
+# rows of cells from the top, left to right; cw_detpair and cw_gain1 abut as in the receiver
 ROWS = [["cw_detpair", "cw_gain1", "cw_gain2", "cw_comparator"], ["cw_trimdac", "cw_bias"]]
 ABUTTED = {("cw_detpair", "cw_gain1")}
 GAP = 10.0
@@ -49,9 +49,9 @@ def main(argv=None):
         rows.append(row)
 
     figure, axes = plt.subplots(figsize=(11, 8))
-    top = 0.0
+    base = 0.0
     width = 0.0
-    for row in rows:
+    for row in reversed(rows):
         # the tap ring's outer edge is the cell's edge, the implants reach past it
         boxes = []
         for cell in row:
@@ -59,7 +59,6 @@ def main(argv=None):
                                    if (polygon.layer, polygon.datatype) == (65, 44)])
             boxes.append((ring[:, 0].min(), ring[:, 1].min(), ring[:, 0].max(), ring[:, 1].max()))
         height = max(y1 - y0 for _, y0, _, y1 in boxes)
-        base = top - height
         offset = 0.0
         previous = None
         for cell, (x0, y0, x1, y1) in zip(row, boxes):
@@ -74,10 +73,10 @@ def main(argv=None):
             offset += x1 - x0
             previous = cell.name
         width = max(width, offset)
-        top = base - 2 * GAP
+        base += height + 2 * GAP
 
     axes.set_xlim(-2, width + 2)
-    axes.set_ylim(top + GAP - 2, 12)
+    axes.set_ylim(-2, base)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_ylabel("um")

@@ -109,7 +109,7 @@ def test_table_columns_in_order(tmp_path):
     start = lines.index("   * - ``noise``, referred to the detector output")
     assert lines[start + 1:start + 10] == ["     - 37.1", "     - 44.2", "     - 53.5", "     - uV rms",
                                            "     - at most 60", "     - slow_cold", "     - fast_hot",
-                                           "     - 3", "     - extracted core"]
+                                           "     - 3", "     - extracted layout"]
     assert "(cw_bias) are simulated from their schematics" in text
 
 
@@ -203,5 +203,13 @@ cell = ["cw_detpair", "cw_bias"]
     rows = datasheet.by_row(datasheet.read_values(folder / "spec" / "values.csv"))
     summaries, _ = datasheet.table(folder, rows, datasheet.read_config(config))
     labels = {summary.row: summary.netlist for summary in summaries}
-    assert labels["model_agreement"] == "model, block runs on the extracted core"
-    assert labels["noise"] == "extracted core"
+    assert labels["model_agreement"] == "model, block runs on the extracted layout"
+    assert labels["noise"] == "extracted layout"
+
+
+def test_table_note_with_every_cell_drawn(tmp_path):
+    summaries, _ = summaries_of(tmp_path)
+    text = datasheet.characteristics(list(summaries.values()), "run", "make datasheet",
+                                     {"cw_detpair", "cw_bias"}, set())
+    assert "The extracted layout is cw_bias, cw_detpair, each from its folded extraction." in text
+    assert "schematics" not in text

@@ -1,6 +1,7 @@
 import pathlib
 import sys
 
+import gdstk
 import numpy as np
 import pytest
 
@@ -39,3 +40,41 @@ def test_every_port_is_labelled(cells):
     }
     for sheet in cells:
         assert ports[sheet.cell.name] <= {label.text for label in sheet.cell.labels}
+
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = sorted(path.stem for path in (ROOT / "layout").glob("cw_*.py"))
+
+
+def schematic_ports(cell):
+    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return set(line.split()[2:])
+    raise AssertionError(f"no .subckt in cells/{cell}.sp")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    cells = {}
+    for name in CELLS:
+        module = __import__(name)
+        assert module.main(["layout", str(folder)]) == 0
+        cells[name] = next(cell for cell in gdstk.read_gds(folder / f"{name}.gds").cells if cell.name == name)
+    return cells
+
+
+def test_every_cell_has_a_script_and_a_schematic():
+    assert {"cw_bias", "cw_detpair", "cw_trimdac", "cw_gain1", "cw_gain2", "cw_comparator"} <= set(CELLS)
+    for name in CELLS:
+        assert (ROOT / "cells" / f"{name}.sp").is_file()
+        assert (ROOT / "signoff" / f"{name}.toml").is_file()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_drawn_cell_is_on_the_grid_with_every_port_labelled(drawn, name):
+    cell = drawn[name]
+    points = np.concatenate([polygon.points for polygon in cell.polygons])
+    steps = points / 0.005
+    assert np.abs(steps - np.round(steps)).max() < 1e-6
+    assert schematic_ports(name) <= {label.text for label in cell.labels}
