@@ -3,7 +3,7 @@
 import sys
 
 import cw_detpair
-from kit import Sheet, centre, mos_row, resistor_group, strip_via, tap_box, tap_ring, write
+from kit import Sheet, cascoded_tail, centre, load_pair, mos_row, resistor_group, strip_via, tap_box, tap_ring, write
 
 
 def gain1(port_heights):
@@ -35,33 +35,7 @@ def gain1(port_heights):
         sheet.hline("m1", bar_y, 1.6, bar[0] + 0.2, 0.23)
         sheet.label("m2", net, 0.2, port_y)
 
-    # cascode and sinks
-    cascode_x = (px0 + px1) / 2 - 0.79
-    cascode = mos_row(sheet, cascode_x, pair["bottom"] - 1.2 - 4.0, 4.0, 1.0, [("vbnc", "bottom")], ["tail", "sink"])
-    sinks = mos_row(sheet, cascode_x - 3.0, cascode["bottom"] - 1.0 - 2.0, 2.0, 4.0,
-                    [("vbn", "bottom"), ("vbn", "bottom")], ["vss", "sink", "vss"])
-    sheet.label("m1", "vbnc", *centre(cascode["bars"][("vbnc", "bottom")]))
-    sheet.label("m1", "vbn", *centre(sinks["bars"][("vbn", "bottom")]))
-
-    # tail strap, pair sources straight down to the cascode drain
-    strap_x = cascode["strips"][0]["x"]
-    strap_y = cascode["diff"][1] + 2.0
-    sheet.via(strap_x, strap_y, "m1", "m2")
-    sheet.via(strap_x, buses["tail"], "m1", "m2")
-    sheet.vline("m2", strap_x, buses["tail"], strap_y, 0.5)
-
-    # cascode source to the sink drains
-    link_x = cascode["strips"][1]["x"]
-    link_top, link_bottom = cascode["diff"][1] + 1.0, sinks["diff"][1] + 1.0
-    sheet.via(link_x, link_top, "m1", "m2")
-    sheet.via(link_x, link_bottom, "m1", "m2")
-    sheet.vline("m2", link_x, link_top, link_bottom, 0.32)
-
-    # sink sources to a tap strip under the tail
-    tail_tap = sinks["bottom"] - 1.0
-    for index in (0, 2):
-        strip = sinks["strips"][index]["m1"]
-        sheet.box("m1", strip[0], tail_tap, strip[2], strip[3])
+    tail_tap = cascoded_tail(sheet, (px0 + px1) / 2, pair["bottom"], buses["tail"])
 
     # loads: dummy, A B B A A B B A A B B A, dummy, along x above the pair
     tap_y = pair["top"] + 0.7
@@ -78,31 +52,7 @@ def gain1(port_heights):
     tap_box(sheet, 0.41, tail_tap - 0.41, right - 0.41, tail_tap)
     sheet.label("m1", "vss", right - 0.2, top / 2)
 
-    # dummy loads on vss
-    for head in heads[0]:
-        sheet.box("m1", head[0], tap_y, head[2], head[3])
-    for head in heads[-1]:
-        sheet.box("m1", head[0], head[1], head[2], top)
-
-    loads = heads[1:-1]
-    pattern = ["A", "B", "B", "A"] * (segments // 2)
-    members = {half: [i for i, p in enumerate(pattern) if p == half] for half in "AB"}
-
-    # series joins, both ends of each load on the left
-    for half in "AB":
-        for step, (first, second) in enumerate(zip(members[half], members[half][1:])):
-            end = 1 if step % 2 == 0 else 0
-            box_a, box_b = loads[first][end], loads[second][end]
-            if second - first == 1:
-                sheet.box("m1", box_a[0], box_a[1], box_a[2], box_b[3])
-            else:
-                (ax, ay), (bx, by) = centre(box_a), centre(box_b)
-                sheet.via(ax, ay, "m1", "m2")
-                sheet.via(bx, by, "m1", "m2")
-                sheet.vline("m2", ax, ay, by, 0.32)
-    first_a, first_b = loads[members["A"][0]][0], loads[members["B"][0]][0]
-    vdd = sheet.box("m1", first_a[0], first_a[1], first_b[2], first_b[3])
-    sheet.label("m1", "vdd", *centre(vdd))
+    loads, members = load_pair(sheet, heads, segments, tap_y, top)
 
     # outputs down to the pair buses on met3
     for half, net in (("A", "outn"), ("B", "outp")):
