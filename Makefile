@@ -59,11 +59,11 @@ supply-carrier: install extracted
 	mkdir -p build/supply-carrier
 	$(SUPPLY_ENV) SIGNOFF_DIR=build/supply-carrier $(PYTHON) -m coswake.bench supply --pin -36
 
-# the signal follower's terminal voltages with a steady -10 dBm carrier, extracted core, every corner
+# the signal follower's terminal voltages with a steady -10 dBm carrier, extracted layout, every corner
 gate-stress: install extracted
 	signoff sim design/coswake.toml gate_stress --corner tt,slow_cold,fast_hot --samples 0 -j 3
 
-# the whole 16-bit wake pattern on the extracted core with the correlator co-simulated,
+# the whole 16-bit wake pattern on the extracted layout with the correlator co-simulated,
 # tt from -40 dBm and slow_cold from -36 dBm (the rx runs with nominal devices)
 PATTERN_DIR := build/pattern
 PATTERN_TT := $(PATTERN_DIR)/rx_tt/spec/rx/tt_pin_dbm_-40.0
@@ -86,7 +86,7 @@ crossings: install extracted
 plots: install
 	test -f $(RX_RUN)/rx_trace.csv || $(MAKE) rx
 	$(PYTHON) -m coswake.plots $(RX_RUN)/rx_trace.csv doc/rx_segment.png \
-		--title "rx bench with the extracted core, run $(notdir $(RX_RUN))"
+		--title "rx bench with the extracted layout, run $(notdir $(RX_RUN))"
 
 # datasheet table and plots in doc/ from a sign-off run folder
 SIGNOFF_RUN ?= build/signoff/coswake
@@ -129,13 +129,13 @@ model-plots: install
 	$(PYTHON) -m coswake.model_plots steps doc/model_steps.png $(MODEL_RECORDS)
 	$(PYTHON) -m coswake.model_plots table doc/model_parameters.rst $(MODEL_RECORDS)
 
-# the received 16-bit pattern at tt and -40 dBm, extracted core with the model beside it
+# the received 16-bit pattern at tt and -40 dBm, extracted layout with the model beside it
 pattern-plot: install
 	test -f $(PATTERN_TT)/pattern_trace.csv || $(MAKE) pattern
 	test -f $(MODEL_RUNS)/tt/model_parameters.json || $(MAKE) model
 	$(PYTHON) -m coswake.model_plots pattern $(PATTERN_TT)/pattern_trace.csv \
 		$(MODEL_RUNS)/tt/model_parameters.json -40 doc/pattern.png \
-		--title "16-bit wake pattern 0xB1E4 at -40 dBm, tt: make pattern (extracted core) and make model"
+		--title "16-bit wake pattern 0xB1E4 at -40 dBm, tt: make pattern (extracted layout) and make model"
 
 # drawn cells: one script each into build/gds, and signoff's extraction of each folded
 # into build/extracted/CELL.folded.spice, the netlist that every configuration simulates
