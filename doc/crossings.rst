@@ -51,8 +51,10 @@ Results
 -------
 
 Each column is one ``signoff sim crossings/coswake.toml BENCH --corner CORNER
---samples 0`` run (``make crossings``), extracted core, run on the design as it is
-committed with this file. The bench stands for the blocks named in the first
+--samples 0`` run (``make crossings``), run on the design as it was committed with
+this table at commit 49cc1bf, with cw_detpair and cw_gain1 extracted and the other
+cells from their schematics. It was not run again after the other four cells were
+drawn. The bench stands for the blocks named in the first
 column.
 
 .. list-table::

@@ -8,19 +8,21 @@ envelope with a source follower, and compares the result against a matched
 replica detector. Two resistor-loaded differential stages and a comparator with
 hysteresis turn the difference into data on dout. A 6-bit trim code, found once
 per part at 27 C and 1.8 V, sets the decision point 2.0 mV above the detector's
-no-signal level. The receiver draws 7.16 uA from a 1.8 V supply at tt and 27 C,
+no-signal level. The receiver draws 7.62 uA from a 1.8 V supply at tt and 27 C,
 including the 1 uA bias current that the board supplies (power bench of ``make
-supply-current``, extracted core). A wake-pattern correlator, clocked by the host
+supply-current``, extracted layout). A wake-pattern correlator, clocked by the host
 at 2 MHz, watches dout and raises wake when the 16-bit wake pattern arrives. It
 takes an estimated 2.41 uW more at tt (flow bench of the CI run, routed netlist).
 
 Unless a figure names another run, it is from the CI run, which is ``.ci/run``
 (``signoff run`` on every configuration in ``signoff/``) in a fresh clone at commit
-29b11fc, with its output in that clone's ``build/signoff/coswake``. Every run
-there simulates the extracted core (cw_detpair and cw_gain1 from their drawn
-layout, C-only extraction) with the other cells from their schematics. The
-receiver's circuits have not changed since commit bb03906, so the runs named
-below with ``signoff sim`` and ``make`` since then simulate the same netlists.
+63440f5, with its output in that clone's ``build/signoff/coswake``. Every run
+there simulates the extracted layout: all six cells from their folded C-only
+extractions, the nets between them with the estimated wire loads of
+``cells/coswake.sp``, and the kit's inverter on dout from its netlist. Runs of
+``make`` targets that name an earlier commit, or say that they came before the four
+cells were drawn, simulated cw_detpair and cw_gain1 from their extractions and the
+other cells from their schematics.
 
 Block diagram
 -------------
@@ -141,10 +143,10 @@ The correlator's pins are all digital, 0 V or vdd.
      - Rises after the last bit of a matching pattern and stays high until clear
        or rst_n.
 
-The pin voltages are the operating point of the power bench at tt with code 32
-(the CI run's ``power/tt`` deck with an ``op`` in place of its transient,
-extracted core). The gate peaks are ``gate_peak_v`` of the CI run's rx run
-``tt_pin_dbm_-40`` and the highest gate voltage of ``make gate-stress`` at tt.
+The pin voltages are the operating point of the power deck at tt with code 32
+(an ``op`` in place of its transient, run before the four cells were drawn). The
+gate peaks are ``gate_peak_v`` of the CI run's rx run ``tt_pin_dbm_-40`` and the
+highest gate voltage of ``make gate-stress`` at tt.
 
 Operating conditions
 --------------------
@@ -264,14 +266,14 @@ simulated up to these conditions, and they should not be exceeded.
      - -10 dBm
      - the rx runs at -10 dBm
    * - signal gate peak at -10 dBm
-     - 2.87 V at fast_hot (2.64 V at tt, 2.44 V at slow_cold)
-     - ``make gate-stress``, steady carrier, extracted core
+     - 2.87 V at fast_hot (2.65 V at tt, 2.44 V at slow_cold)
+     - ``make gate-stress``, steady carrier, extracted layout
 
 At -10 dBm the signal gate swings about 0.89 V above its 1.98 V supply at
 fast_hot. The follower's drain is vdd and its body vss, so its terminal voltages
 follow from rf_in and det_sig alone. With a steady -10 dBm carrier they read as
 follows over 1 to 3 us after the carrier starts (``make gate-stress``, nominal
-devices, extracted core, code 32).
+devices, extracted layout, code 32).
 
 .. list-table::
    :header-rows: 1
@@ -282,22 +284,22 @@ devices, extracted core, code 32).
      - Vds, highest
      - Gate to bulk
    * - tt
-     - -0.928 to +0.836 V
-     - -1.057 to +0.842 V
+     - -0.934 to +0.843 V
+     - -1.063 to +0.850 V
      - 0.129 V
-     - 0.743 to 2.642 V
+     - 0.737 to 2.651 V
    * - slow_cold
-     - -0.905 to +0.817 V
-     - -1.007 to +0.820 V
+     - -0.902 to +0.815 V
+     - -1.003 to +0.817 V
      - 0.101 V
-     - 0.614 to 2.440 V
+     - 0.617 to 2.437 V
    * - fast_hot
-     - -0.962 to +0.879 V
-     - -1.132 to +0.893 V
-     - 0.169 V
-     - 0.849 to 2.873 V
+     - -0.967 to +0.879 V
+     - -1.138 to +0.893 V
+     - 0.170 V
+     - 0.842 to 2.873 V
 
-The rx runs at -10 dBm read the peak 2% higher (``gate_peak_v`` of 2.93, 2.72 and
+The rx runs at -10 dBm read the peak 2% higher (``gate_peak_v`` of 2.93, 2.73 and
 2.52 V in the CI run), because their transient runs at a reltol of 3e-4 where
 this bench keeps 1e-4. Gate to source and gate to drain stay within 1.14 V, inside
 the rating of the kit's 1.8 V devices. Only gate to bulk exceeds it, by up to 0.9 V across an
@@ -314,7 +316,7 @@ Runs column counts them.
 .. include:: characteristics.rst
 
 The offset and CMRR rows are run on mismatch samples only. With nominal devices
-at tt they read as follows (extracted core).
+at tt they read as follows (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +325,7 @@ at tt they read as follows (extracted core).
      - Value
      - Run
    * - trim code, decision point minus +2.0 mV before and after trim
-     - 38, -2.000 and -0.031 mV
+     - 38, -1.978 and -0.031 mV
      - ``signoff sim signoff/coswake.toml offset --corner tt --samples 0``
    * - offset with code 38 held, 1.62 to 1.98 V and -20 to 85 C
      - -0.085 to +0.066 mV
@@ -335,7 +337,7 @@ at tt they read as follows (extracted core).
      - 20.7 mV
      - same
    * - first-stage CMRR, worst point at DC and at 1 MHz
-     - 145.6 and 89.7 dB
+     - 145.6 and 90.0 dB
      - ``signoff sim signoff/coswake.toml cmrr --corner tt --samples 0``
 
 With matched devices the CMRR at DC is only the residue of the solver, and at
@@ -346,9 +348,12 @@ Supply current
 --------------
 
 The supply current is set almost entirely by copies of the 1 uA bias, so it
-hardly moves with temperature. The power bench (idle, no carrier, code 32) was
-run at -20, 27 and 85 C at each corner's own supply with ``make supply-current``
-(nominal devices, extracted core, output in ``build/signoff/supply-current``).
+hardly moves with temperature. The power bench (idle, no carrier, code 38, so
+that dout idles low as in use) was run at -20, 27 and 85 C at each corner's own
+supply with ``make supply-current`` at commit 63440f5 (nominal devices, extracted
+layout, output in ``build/signoff/supply-current``). About 0.46 uA of the total is
+the comparator's second stage, which draws its sink current only while dout is
+low.
 
 .. include:: supply_current.rst
 
@@ -356,7 +361,7 @@ run at -20, 27 and 85 C at each corner's own supply with ``make supply-current``
 
    Idle supply current with the 1 uA bias against temperature at each corner's
    own supply. Power bench of ``make supply-current``, nominal devices,
-   extracted core.
+   extracted layout.
 
 Typical performance
 -------------------
@@ -370,7 +375,7 @@ The plots are drawn by ``make datasheet`` from the CI run.
    before trim (-2.0 mV with nominal devices, in the nominal offset run above).
    The lower plot is the code found at 27 C and 1.8 V (dots) and the worst case
    of that code held over 1.62 to 1.98 V and -20 to 85 C (crosses), with the
-   limits of +-0.4 and +-1.5 mV. Offset bench of the CI run, extracted core. A
+   limits of +-0.4 and +-1.5 mV. Offset bench of the CI run, extracted layout. A
    sample keeps its mismatch draw at every corner, so the untrimmed pattern
    repeats.
 
@@ -379,8 +384,8 @@ The plots are drawn by ``make datasheet`` from the CI run.
    First-stage CMRR at DC and at 1 MHz against the detectors' common-mode level,
    five points from 50 mV below the no-signal level to 300 mV above it (or to
    0.15 V below vdd), for every sample at each corner. The worst points are
-   87.9 dB at DC (fast_hot sample 21) and 64.9 dB at 1 MHz (slow_cold sample 27),
-   against limits of 60 and 40 dB. cmrr bench of the CI run, extracted core.
+   84.4 dB at DC (fast_hot sample 26) and 61.1 dB at 1 MHz (slow_cold sample 26),
+   against limits of 60 and 40 dB. cmrr bench of the CI run, extracted layout.
 
 .. figure:: noise_density.png
 
@@ -388,12 +393,12 @@ The plots are drawn by ``make datasheet`` from the CI run.
    devices. The differential output noise of gain2 from ``.noise`` is divided by
    the chain gain from the detector output, which an AC run with vtest gives.
    The shaded band from 1 kHz to 300 kHz is integrated for the noise row. noise
-   bench of the CI run, extracted core.
+   bench of the CI run, extracted layout.
 
 Data output timing
 ------------------
 
-dout follows the carrier's envelope with a delay. It rises 0.12 to 0.25 us after
+dout follows the carrier's envelope with a delay. It rises 0.15 to 0.30 us after
 the carrier starts at every level, because the detector charges its output
 filter within tens of nanoseconds and the chain then only has to cross the
 decision point. It falls later, and more so the stronger the carrier: the sink
@@ -410,33 +415,34 @@ The correlator's bit timing is built around this (see Wake-pattern correlator).
      - slow_cold, rising / falling
      - fast_hot, rising / falling
    * - -40 dBm
-     - 222 / 348 ns
-     - 215 / 407 ns
-     - 248 / 299 ns
+     - 271 / 412 ns
+     - 269 / 483 ns
+     - 296 / 353 ns
    * - -36 dBm
-     - 181 / 404 ns
-     - 186 / 461 ns
-     - 178 / 357 ns
+     - 219 / 470 ns
+     - 228 / 540 ns
+     - 215 / 413 ns
    * - -30 dBm
-     - 159 / 476 ns
-     - 166 / 532 ns
-     - 147 / 433 ns
+     - 189 / 542 ns
+     - 206 / 610 ns
+     - 174 / 490 ns
    * - -20 dBm
-     - 145 / 620 ns
-     - 152 / 684 ns
-     - 131 / 574 ns
+     - 174 / 685 ns
+     - 192 / 762 ns
+     - 154 / 630 ns
    * - -10 dBm
-     - 137 / 924 ns
-     - 145 / 1068 ns
-     - 123 / 805 ns
+     - 167 / 990 ns
+     - 186 / 1144 ns
+     - 146 / 861 ns
 
 Each delay runs from the middle of the envelope's 20 ns edge to dout crossing
-vdd/2, for a burst from 0.2 to 1.0 us (``make model``, the model bench's
-transistor bursts, nominal devices, extracted core). The envelope model gives
-the same delays within 27 ns at -36 and -10 dBm at every corner, where the
-project row ``model_edges`` holds it to 50 ns, and within 50 ns at every level
-in the table. Its falls are early by 10 to 25 ns, and its rise at -40 dBm at
-fast_hot by 50 ns.
+vdd/2, for a burst from 0.2 to 1.0 us (the model bench's transistor bursts in the
+CI run, the same as ``make model``, nominal devices, extracted layout). The
+envelope model gives the same delays within 28 ns at -36 and -10 dBm at every
+corner, where the project row ``model_edges`` holds it to 50 ns. Elsewhere in the
+table its rises are early by 9 to 34 ns, except at -40 dBm at fast_hot by 69 ns,
+and its falls within 30 ns. The drawn comparator's wiring made every delay 23 to
+79 ns longer than with its schematic.
 
 Wake-pattern correlator
 -----------------------
@@ -504,10 +510,26 @@ bit even with a perfect dout:
 - At most 4 ones in a row. With the clock 5% fast, the first zero after a longer
   run would be read while dout is still high from a -10 dBm carrier.
 
+The rules bind the whole transmitted stream, not the pattern alone, so the bits
+sent just before the pattern count too. 0xB1E4 starts with a one, so a stream that
+ends in 0111 just before it already makes a run of 4 ones through its first bit,
+the most that the rule allows, and the last rising edge before the pattern may sit
+at most 7 bits before the pattern's first bit.
+
 0xB1E4 has at most 6 bits between rising edges (bits 7 to 13) and at most 4 ones
 in a row. The logic bench runs 0x81E4, whose gap of 7 bits sits at the limit, at
 -10 dBm and at the lowest level at which 0xB1E4 woke, with the clock at -5%, 0
 and +5% and 16 phases each, and it woke every time at every corner.
+
+The same bench sends 0xB1E4 after two 10-bit preambles that take the stream to
+the limits across the pattern's start: 1100100111, which makes 4 ones in a row
+through the pattern's first bit, and 1101000000, whose last rising edge sits 7
+bits before the pattern's first bit. At -10 dBm and at the lowest level at which
+the plain pattern woke, with the clock at -5%, 0 and +5% and 16 phases, it woke
+every time at every corner. As a printed count that gates nothing, it also sends
+the pattern after preambles that break the run rule: after a run of 5 ones it was
+missed once in 48 streams at slow_cold and -10 dBm, and after a run of 6 three
+times at tt and eight times at slow_cold, all at -10 dBm and +5% clock.
 
 Two more rules keep a pattern from waking early or on nothing. It must hold more
 than max_errors ones, since the window is all zeros before the first bit. Each
@@ -533,7 +555,8 @@ the channel carries other traffic.
      - Counted on the logic bench, expected / woke
    * - 0
      - 1.53e-5
-     - 22 / 22 in 1,630,346 windows (``make false-wakes``)
+     - 22 / 22 in 1,630,346 windows (``make false-wakes`` before the four cells
+       were drawn)
    * - 1
      - 2.59e-4
      - 18 / 18
@@ -552,7 +575,7 @@ before to 3 us after the end of its matching bit. The counts were the same at al
 three corners (CI run). The clock rules make a match about 1.5 times as likely as
 on free random bits. With no carrier dout stays low, because the decision point
 (+2.0 mV) lies about 40 noise sigmas above idle (37 to 54 uV rms, noise bench of
-the CI run, extracted core), so an idle channel gives no false wake.
+the CI run, extracted layout), so an idle channel gives no false wake.
 
 Implementation
 ~~~~~~~~~~~~~~
@@ -629,61 +652,63 @@ last bit.
      - 0
      - 1
      - +1.005 us
-     - 410 s, 329,798 points
+     - 270 s, 329,812 points
    * - tt, -40 dBm
      - 38
      - 1e-4, 2 MHz
      - 0
      - 1
      - +1.005 us
-     - 499 s, 330,707 points
+     - 266 s, 330,715 points
    * - tt, -36 dBm
      - 38
-     - 1.5e-4, 2 MHz
+     - 0.00015, 2 MHz
      - 0
      - 1
      - +1.005 us
-     - 433 s, 277,253 points
+     - 222 s, 277,254 points
    * - tt, -10 dBm
      - 38
-     - 3e-4, 1.9 MHz
+     - 0.0003, 1.9 MHz
      - 0
      - 1
-     - +1.320 us
-     - 468 s, 268,675 points
+     - +1.847 us
+     - 216 s, 236,177 points
    * - slow_cold, -36 dBm
      - 37
-     - 1.5e-4, 2 MHz
+     - 0.00015, 2 MHz
      - 0
      - 1
      - +1.005 us
-     - 397 s, 276,705 points
+     - 226 s, 276,749 points
    * - slow_cold, -10 dBm
      - 37
-     - 3e-4, 1.9 MHz
+     - 0.0003, 1.9 MHz
      - 0
      - 1
-     - +1.320 us
-     - 457 s, 263,759 points
+     - +1.847 us
+     - 210 s, 233,006 points
    * - fast_hot, -36 dBm
      - 39
-     - 1.5e-4, 2 MHz
+     - 0.00015, 2 MHz
      - 0
      - 1
      - +1.005 us
-     - 415 s, 278,631 points
+     - 228 s, 278,463 points
    * - fast_hot, -10 dBm
      - 39
-     - 3e-4, 1.9 MHz
+     - 0.0003, 1.9 MHz
      - 0
      - 1
      - +1.320 us
-     - 508 s, 270,003 points
+     - 243 s, 257,365 points
 
 Every run read 1011000111100100. These are the rx runs of the CI run (nominal
-devices, extracted core), each after the trim search at 27 C and 1.8 V. wake
+devices, extracted layout), each after the trim search at 27 C and 1.8 V. wake
 rises on a clock edge, and the clock starts at the same phase in every run, so
-all runs at one clock frequency wake on the same edge. The -43 dBm run serves the
+the runs at one clock frequency wake on the same edge or one later. At 1.9 MHz
+dout's rising edges at tt and slow_cold come late enough to move every read one
+clock (0.526 us) later than at fast_hot. The -43 dBm run serves the
 stretch rows. The transients from -36 dBm up run at a looser reltol than the
 deck's 1e-4, because the steps there are large. Over the first 9 us at tt each
 reads the detector step within 3% of a run with a maximum step of 1/40 carrier
@@ -738,7 +763,7 @@ runs the model. No figure of the model is typed in.
 .. include:: model_parameters.rst
 
 The table is generated by ``make model-plots`` from the three model runs of the
-CI run, which are the runs of ``make model`` (nominal devices, extracted core).
+CI run, which are the runs of ``make model`` (nominal devices, extracted layout).
 
 Agreement
 ~~~~~~~~~
@@ -764,23 +789,23 @@ edges.
      - -10 dBm
      - Worst
    * - tt
-     - 5.908 / 5.978 mV, -0.10 dB
-     - 43.83 / 44.13 mV, -0.06 dB
+     - 5.908 / 5.981 mV, -0.11 dB
+     - 43.82 / 44.15 mV, -0.06 dB
      - 178.7 / 179.3 mV, -0.03 dB
-     - 457.5 / 478.4 mV, -0.39 dB
+     - 457.4 / 478.2 mV, -0.39 dB
      - 0.39 dB
    * - slow_cold
-     - 6.590 / 6.665 mV, -0.10 dB
-     - 47.54 / 47.80 mV, -0.05 dB
+     - 6.589 / 6.667 mV, -0.10 dB
+     - 47.54 / 47.81 mV, -0.05 dB
      - 183.7 / 184.1 mV, -0.02 dB
-     - 515.9 / 535.4 mV, -0.32 dB
-     - 0.32 dB
+     - 515.6 / 535.5 mV, -0.33 dB
+     - 0.33 dB
    * - fast_hot
-     - 5.030 / 5.092 mV, -0.11 dB
-     - 39.20 / 39.53 mV, -0.07 dB
-     - 172.2 / 172.9 mV, -0.03 dB
-     - 380.5 / 404.8 mV, -0.54 dB
-     - 0.54 dB
+     - 5.030 / 5.095 mV, -0.11 dB
+     - 39.20 / 39.54 mV, -0.08 dB
+     - 172.2 / 172.9 mV, -0.04 dB
+     - 381.1 / 404.4 mV, -0.52 dB
+     - 0.52 dB
 
 Each cell gives the model's step, the extracted receiver's step and their ratio
 (``make model``, nominal devices). The limit is 1.5 dB. The model reads the
@@ -840,31 +865,94 @@ a carrier off its frequency are not in it.
 Layout
 ------
 
+Every cell is drawn by a short gdstk script of its own (``layout/cw_*.py``, with
+the kit's layers, rules and shared device recipes in ``layout/kit.py``) into
+``build/gds/`` by ``make gds``. Each cell has a configuration of its own in
+``signoff/``, which checks it in Magic's full DRC rules and the kit's KLayout deck,
+matches it to its schematic by LVS and holds one row on the cell alone at the
+three corners, on its folded extraction. The GDS and the extractions are never
+committed.
+
 .. figure:: layout.png
 
-   cw_detpair (left) and cw_gain1 as drawn by ``layout/core.py`` (``make gds``,
-   ``make layout-plot``), from the drawn GDS. The other cells have no layout
-   yet.
+   The six cells as drawn (``make layout-plot`` from the GDS of ``make gds``),
+   with the signal chain in the upper row. cw_detpair and cw_gain1 abut as in the
+   receiver, and the other cells are shown apart, not placed.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Area
-     - DRC and LVS
+     - Wiring
+     - MOSFET instances, extracted and folded
+     - Row on the cell alone
+     - Worst of the three corners
    * - cw_detpair
      - 12,730 um2
-     - clean, match
+     - 823 fF
+     - 24, 7
+     - detector step at a 30 mV gate amplitude, at least 2 mV
+     - 3.24 mV at fast_hot
    * - cw_gain1
      - 3,094 um2
-     - clean, match
+     - 49.7 fF
+     - 13, 5
+     - DC gain, at least 5
+     - 6.04 at fast_hot
+   * - cw_gain2
+     - 2,455 um2
+     - 46.1 fF
+     - 9, 5
+     - DC gain, at least 5
+     - 5.82 at fast_hot
+   * - cw_comparator
+     - 962 um2
+     - 93.7 fF
+     - 30, 13
+     - hysteresis at its input, 10 to 50 mV
+     - 15.7 mV at fast_hot (23.2 mV at tt)
+   * - cw_trimdac
+     - 10,429 um2
+     - 922 fF
+     - 359, 50
+     - largest gate step over the major carries, 30 samples a corner, at most 0.6 mV
+     - 0.484 mV at slow_cold, sample 27
+   * - cw_bias
+     - 1,814 um2
+     - 46.2 fF
+     - 6, 4
+     - current into a gain stage's tail, 1.8 to 2.2 uA
+     - 1.943 uA at slow_cold
 
-The figures are from the two cell configurations of the CI run
-(``signoff/cw_detpair.toml`` and ``signoff/cw_gain1.toml``, extracted layout).
-gain1's inputs sit at the heights of the detector outputs, so the two cells abut
-and det_sig and det_rep carry only the wiring of their extracted layout. Both
-detectors, their gate resistors and gain1's input pair are laid out as
-common-centroid or interdigitated arrays with dummies.
+Each cell has no DRC marker in either deck and matches its schematic. The figures
+are from the cell configurations of the CI run (extracted layout). The drawn cells
+hold 31,484 um2 of layout in all.
+
+Matching. Both detectors, their gate resistors and gain1's input pair are laid
+out as common-centroid or interdigitated arrays with dummies, and gain1's inputs
+sit at the heights of the detector outputs, so the two cells abut and det_sig and
+det_rep carry only the wiring of their extracted layout. gain2's pair is an ABBA
+row of W = 10 um fingers with end dummies and its loads are interdigitated, as in
+gain1. The comparator's diode and cross-coupled PMOS units (2, 2, 3 and 3 units)
+share one mirror-symmetric row with dummies at each end, because their ratio sets
+the hysteresis. The DAC's 63 bit units, the 3 units of its unit diode and the
+always-on unit sit in one array of 3 by 23 places inside a ring of dummy units,
+placed point-symmetric about the centre with bit 0 in the middle, and the PMOS
+mirror's 37 and 3 units share one 5 by 8 array. The bias cell's five string
+segments are one interdigitated group with end dummies.
+
+Folded extraction. Magic writes every finger as an instance of its own, and the
+rx transients evaluate each instance at every time point. ``make extracted`` takes
+each cell's extraction from ``signoff extract`` and folds every group of instances
+with the same model, terminals, w and l into one with m = mult = its count (the kit
+scales a device's mismatch sigma by 1/sqrt(l w mult), so the folded device keeps
+its fingers' statistics). Each bit's series mid-nodes in the DAC are joined in the
+layout as in the schematic, so that its units fold into one instance for each
+device of the stack. The receiver is simulated from these folded netlists, 84
+MOSFET instances against 441 unfolded, and the cells' internal wiring rides along
+as extracted. The estimated wire loads of ``cells/coswake.sp`` on the nets between
+the cells stay until the receiver is placed as one macro.
 
 Finding the trim code
 ---------------------
@@ -888,7 +976,7 @@ part is in normal use.
 The target is +2.0 mV at the detector output. A vtest change reaches the
 detector difference with a gain of 0.878 to 0.890 (the CI run's cmrr runs at
 every corner and sample, differential drive at 1 Hz at the two common-mode
-points nearest the no-signal level, extracted core), so the target at vtest is
+points nearest the no-signal level, extracted layout), so the target at vtest is
 +2.26 mV. The spread of that gain moves the trimmed decision point by less than
 0.02 mV. For example, with nominal devices at tt the decision point at code 32
 is 2.0 mV short of the target, and the search ends on code 38, 0.03 mV below it

@@ -272,3 +272,50 @@ without reset on the RTL (flow bench, project row ``correlator_gate_reset``). Th
 cell budget counts logic cells only, and the power budget is an OpenSTA estimate
 at tt with stated activities (project rows ``correlator_cells`` and
 ``correlator_power``). The datasheet states when a pattern can wake early.
+
+The plan for drawing the remaining cells, the macro and the two modes was reviewed
+by reading once every row was met, against signoff's documentation, the kit's
+models and the project's netlists, with one trial of the folded extraction on the
+CI run's netlists at commit 279e031. Five more findings came out of it. R24 and
+R27 bear on the drawn cells and are covered below. R25 (the macro's schematic and
+wire loads), R26 (start-up from sleep) and R28 (the correlator's current in sleep)
+come with the macro and the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - signoff compares a given extracted netlist with the schematic, never with
+       the GDS, and ``signoff extract`` leaves the old netlist in place when LVS
+       fails. With gain1's layout fault applied and the GDS redrawn, the stale
+       folded netlist of the clean layout would still be simulated, and a gain2
+       fault that patches schematic and layout together would meet a netlist
+       that no longer matches its schematic (a crash, not a catch).
+     - breaks a row
+     - ``python3 -m coswake.fold`` deletes both netlists of a cell before it runs
+       ``signoff extract``, and writes the folded file only from a fresh
+       extraction. Each folded file depends on its GDS, schematic and
+       configuration in the Makefile, ``make check`` draws and extracts every
+       cell again before ``signoff run`` (``make layout``), the circuit faults
+       in gain2 rebuild the extraction in their build, and a layout-only fault
+       redraws with no extraction left (``make redraw``).
+     - ``test_a_failed_extraction_leaves_no_folded_file``; the faults
+       ``gain2_drain_gate_swapped`` and ``gain2_loads_short`` caught by their
+       rows at every corner; the layout faults caught by lvs
+   * - R27
+     - The runs that drawing, the macro and the modes add were not booked
+       against the CI budget, which is the landed commit's CPU time on the same
+       machine. Drawn and extracted finger by finger, the four new cells would
+       add about 260 MOSFET instances to every rx run.
+     - breaks a row
+     - Every drawn cell is simulated from its folded extraction, which has about
+       the instance count of its schematic, and each change books the runs it
+       adds and removes in a table against the landed commit's CI time.
+     - the CI time of each landing against the landed commit's, measured on the
+       same machine (README, Simulation cost)

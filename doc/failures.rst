@@ -118,7 +118,7 @@ The first drawing of the detector sinks tied each end dummy's gate and source to
 vss but left its drain strip unconnected. Magic extracted both dummies as extra
 nfet_01v8 devices with a floating drain, and LVS counted 7 devices against 5. LVS
 drops a dummy only when its gate, source and drain share one net, so the dummy
-drains in ``layout/core.py`` now join their gate bars on vss, and the pair dummies
+drains in ``layout/cw_detpair.py`` now join their gate bars on vss, and the pair dummies
 are tied to the strip beside them (tail in gain1, vdd in the detectors).
 
 gain1 tail beyond the latch-up reach
@@ -349,3 +349,106 @@ The CI run then took 36.1 minutes and 222 CPU-minutes on 8 cores, and 106.9
 minutes and 205 CPU-minutes held to 2 cores, inside CI's 120 minutes but still 2%
 over the 200 CPU-minutes. It stays open.
 
+
+Stale extraction after a layout change
+--------------------------------------
+
+``signoff extract`` leaves the old netlist in place when LVS fails, and signoff
+compares a given extracted netlist with the schematic only. With a folded netlist
+named as every drawn cell's extracted netlist, a layout slip would have been
+simulated as the clean layout. The fold (``python3 -m coswake.fold``) now deletes
+both netlists of the cell before it extracts, ``make check`` draws and extracts
+every cell again, and a fault that changes a layout script rebuilds the extraction
+in its build (``make layout``) or leaves none (``make redraw``).
+
+Extraction refused while the folded netlist was missing
+-------------------------------------------------------
+
+With ``extracted`` naming the folded file, ``signoff extract`` stopped because that
+file did not exist yet, so the fold could not make it. Each configuration now names
+the file through the variable ``folded``, and the fold extracts with ``-D folded=``,
+which lets signoff run its own extraction.
+
+DAC tap columns too close to the tap rows
+-----------------------------------------
+
+Where the unit array's tap columns butt its tap rows, their first contacts sat
+within 0.17 um of the rows' contacts (22 Magic and 32 KLayout markers of licon.2),
+because a column's contacts started 0.3 um from its end, inside the row. They now
+start past the tap row.
+
+Spare DAC positions counted as devices
+--------------------------------------
+
+The array has 69 positions for 67 units, and the two spare positions were first
+drawn on the shared unit_gate stripe with drain and source on vss. LVS found 40
+nfet_01v8 against 39, because only a device with every terminal on one net is
+dropped as a dummy. Their poly is now cut from the stripe and tied to vss, so they
+join the ring's dummy group and fold with it (one instance of m = 116).
+
+DAC reference tap reached vss only through the substrate
+--------------------------------------------------------
+
+The tap strip beside the reference stack had no metal path to vss, and LVS refused
+it as a net joined only through the substrate. The strip now butts the array's last
+tap column, whose li joins the ring.
+
+DAC step bench rounded to six digits
+------------------------------------
+
+Carrying each operating point's difference from one code to the next as a string
+(``set x = "$&vec"``) keeps six significant digits, about 1e-4 mV of step
+resolution at code 0. The trimdac_alone deck now keeps the values in a vector of
+the const plot at full precision.
+
+The comparator's own DC sweep lost its state too
+------------------------------------------------
+
+The first comparator_alone deck met the failure of the plain decks above. Under
+``ngbehavior=hsa`` its DC sweep restarted 1,372 of 2,402 points from gmin stepping,
+and inside the band each landed in either state, so it read a rising trip of
+-9.3 mV against a falling trip of +11.9 mV. The deck now ramps the input in a slow
+transient that starts far outside the band, 3.2 ms each way. A ramp of 0.2 ms read
+25.4 mV against 23.2 mV, because the latch regenerates slowly near a trip, and
+12.8 ms read only 0.4% narrower than 3.2 ms.
+
+A drawn slip that LVS caught for the wrong reason
+-------------------------------------------------
+
+The first layout of gain2's drain-and-gate fault put the met2 pad of the via stack
+down to the B gate bar on the tail strap, which shorted outp to tail. LVS caught
+the short, so the fault was a mismatch and not the slip it is meant to be. The
+drop now lands at the other end of the bar, and schematic and layout agree.
+
+gain2's tail probe read no capacitance
+--------------------------------------
+
+The tail capacitance probe copied from gain1_alone read 1.34 pF on gain2, which is
+not a capacitance, because gain2's input gates hang on gain1's 300 kohm outputs and
+the AC current into the tail also moves them. The probe was removed. The tail node's
+wiring (10.1 fF) is read from the folded netlist instead.
+
+Idle power read with dout high
+------------------------------
+
+The power bench ran at code 32, where with nominal devices the decision point lies
+at the idle level, inside the comparator's hysteresis. Its operating point settled
+with dout high at every corner until the four cells were drawn, after which fast_hot
+at -20 C settled low and drew 0.5 uA more (``make supply-current``). dout high is
+not the idle state: after trim the point sits 2 mV above idle and dout idles low,
+and then the comparator's second stage carries its 0.5 uA sink current, which it
+does not with dout high. The bench now runs at code 38, the nominal trim code at tt
+(37 to 39 at the other corners), and reads 13.7 uW at tt in place of 12.9 uW.
+
+Slower dout edges with the comparator drawn
+-------------------------------------------
+
+With the comparator and gain2 simulated from their extractions, dout rises 23 to
+55 ns and falls 54 to 79 ns later than with their schematics (the model bench's
+transistor bursts in the CI run against those at commit 279e031). The comparator's latch nodes carry about
+25 fF of wiring, most of it on the node that runs to the gain device's eight
+units, and its delay from gain2's trip to dout grew from 128 to 155 ns rising and
+from 206 to 259 ns falling at tt. The correlator still woke on every stream of the
+logic bench and once in every rx run, and the model follows the new delays within
+28 ns, so the layout was kept. A shorter route from the latch to the gain device is
+the first thing to change should the edges need to be faster.
