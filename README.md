@@ -269,7 +269,7 @@ inverter on dout. The extracted wiring adds 495 capacitors to the rx netlist
 (298 of them in the DAC), which the schematics did not have.
 
 CI's budget is a ratio: a change's whole `.ci/run` may take at most the CPU time of
-the landed commit's, both measured on the same machine in one session. Both runs
+the landed commit's, both measured on the same machine on the same day. The runs
 below are `/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME, on
 8 cores, one after the other.
 
