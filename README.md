@@ -310,6 +310,11 @@ mismatch samples, and the gain2 faults now draw and extract every cell again in
 their build (about 20 s each). The logic bench gained 192 streams a corner for the
 pattern rules, which cost no measurable time.
 
+One rx run alone at tt and -40 dBm (nominal devices: the trim, then the whole
+pattern with the correlator co-simulated) took 292 s wall and 289 s CPU with every
+cell folded (`farm-bench -n 1 --warmup 0 -- signoff sim signoff/coswake.toml rx
+--corner tt --samples 0 --at pin_dbm=-40`, commit f83ac16, idle machine).
+
 Earlier figures of the same kind, all before the four cells were drawn:
 
 | figure | value |
