@@ -199,8 +199,9 @@ decoupling of rf_bias and rep_gate is two equal MIM capacitors stacked over the
 supply filter's MOS capacitor. gain1's input pair is a cross-coupled
 common-centroid quad with dummies, its two folded loads are interdigitated, and a
 short strap joins the pair's common source to the cascode drain. The tail node
-carries 14.7 fF of wiring in the extracted netlist, and the gain1_alone bench reads
-0.30 pF in all on it at tt (0.26 pF at slow_cold, 0.31 pF at fast_hot), far below
+carries 14.7 fF of wiring in the extracted netlist, and the gain1_alone bench of the
+CI run reads 0.30 pF in all on it at tt (0.26 pF at slow_cold, 0.31 pF at fast_hot,
+extracted layout), far below
 the 0.85 pF that cmrr_1mhz allows. gain1's inputs sit at
 the heights of the detector outputs so that the two cells abut.
 
